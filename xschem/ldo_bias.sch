@@ -14,6 +14,7 @@ C {devices/opin.sym} -500 -60 0 0 {name=p7 lab=NB}
 C {devices/opin.sym} -500 -20 0 0 {name=p8 lab=NC}
 C {devices/opin.sym} -500 20 0 0 {name=p9 lab=ENB}
 T {Bias currents, cascode bias and reference soft-start} -520 -420 0 0 0.4 0.4 {}
+T {Edited by hand. Its first version was typed by a script that is not kept.} -520 -380 0 0 0.2 0.2 {}
 T {IBIAS diode and NB} -120 -360 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MN0 L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=p10 lab=IBIAS}
@@ -36,32 +37,32 @@ T {NB off} -40 345 0 0 0.2 0.2 {}
 T {PMOS mirror, 1:3} 330 -360 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=MP1 L=8 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -230 0 1 {name=p22 lab=VIN}
-C {devices/lab_pin.sym} 380 -200 0 0 {name=p23 lab=PG}
+C {devices/lab_pin.sym} 380 -200 0 0 {name=p23 lab=PB}
 C {devices/lab_pin.sym} 420 -170 0 1 {name=p24 lab=PM1}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=p25 lab=VIN}
 T {0.25 uA reference} 360 -155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MP1C L=3 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=p26 lab=PM1}
-C {devices/lab_pin.sym} 380 0 0 0 {name=p27 lab=PG}
-C {devices/lab_pin.sym} 420 30 0 1 {name=p28 lab=PG}
+C {devices/lab_pin.sym} 380 0 0 0 {name=p27 lab=PB}
+C {devices/lab_pin.sym} 420 30 0 1 {name=p28 lab=PB}
 C {devices/lab_pin.sym} 420 0 0 1 {name=p29 lab=VIN}
 T {lvt cascode} 360 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 -200 0 0 {name=MP2 L=8 W=3 nf=3 mult=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 770 -230 0 1 {name=p30 lab=VIN}
-C {devices/lab_pin.sym} 730 -200 0 0 {name=p31 lab=PG}
+C {devices/lab_pin.sym} 730 -200 0 0 {name=p31 lab=PB}
 C {devices/lab_pin.sym} 770 -170 0 1 {name=p32 lab=PM2}
 C {devices/lab_pin.sym} 770 -200 0 1 {name=p33 lab=VIN}
 T {0.75 uA, three fingers} 710 -155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 0 0 0 {name=MP2C L=3 W=3 nf=3 mult=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 770 -30 0 1 {name=p34 lab=PM2}
-C {devices/lab_pin.sym} 730 0 0 0 {name=p35 lab=PG}
+C {devices/lab_pin.sym} 730 0 0 0 {name=p35 lab=PB}
 C {devices/lab_pin.sym} 770 30 0 1 {name=p36 lab=NC}
 C {devices/lab_pin.sym} 770 0 0 1 {name=p37 lab=VIN}
 T {lvt cascode, three fingers} 710 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=MS4 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 270 0 1 {name=p38 lab=VIN}
 C {devices/lab_pin.sym} 380 300 0 0 {name=p39 lab=EN}
-C {devices/lab_pin.sym} 420 330 0 1 {name=p40 lab=PG}
+C {devices/lab_pin.sym} 420 330 0 1 {name=p40 lab=PB}
 C {devices/lab_pin.sym} 420 300 0 1 {name=p41 lab=VIN}
 T {mirror off} 360 345 0 0 0.2 0.2 {}
 T {Both cascodes share the mirror gate. The L=8 mirror devices need
@@ -88,7 +89,7 @@ C {devices/lab_pin.sym} 1450 -20 0 1 {name=p52 lab=RD2}
 C {devices/lab_pin.sym} 1450 40 0 1 {name=p53 lab=CSR}
 C {devices/lab_pin.sym} 1430 10 0 0 {name=p54 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1150 50 0 0 {name=MR1 L=2 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1170 20 0 1 {name=p58 lab=PG}
+C {devices/lab_pin.sym} 1170 20 0 1 {name=p58 lab=PB}
 C {devices/lab_pin.sym} 1130 50 0 0 {name=p59 lab=VREF}
 C {devices/lab_pin.sym} 1170 80 0 1 {name=p60 lab=CSR}
 C {devices/lab_pin.sym} 1170 50 0 1 {name=p61 lab=VSS}
