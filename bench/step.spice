@@ -20,7 +20,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 run
-wrdata step.txt v(vout)
+wrdata step.txt v(vout) v(xdut.eao) v(xdut.pg) v(xdut.nw)
 
 * junction at the largest forward voltage of both steps
 let well_forward = v(vin) - v(xdut.nw)

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Pseudo-telescopic error amplifier} -200 -520 0 0 0.4 0.4 {}
-T {lvt loads, 40 um2 each} 240 -470 0 0 0.2 0.2 {}
+T {lvt loads, 78 um2 each: offset and VIN term} 240 -470 0 0 0.2 0.2 {}
 T {Cc returned into Md3's source,
 so the Miller loop stays negative} -170 -330 0 0 0.2 0.2 {}
 T {wide cascodes, 11.5 uA each:
@@ -24,12 +24,12 @@ C {devices/ipin.sym} -200 -300 0 0 {name=p5 lab=NB}
 C {devices/ipin.sym} -200 -270 0 0 {name=p6 lab=NC}
 C {devices/iopin.sym} -200 -240 0 0 {name=p7 lab=VOUT}
 C {devices/opin.sym} -200 -210 0 0 {name=p8 lab=EAO}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=Md5 L=4 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=Md5 L=5.6 W=14 nf=1 mult=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -430 0 1 {name=p10 lab=VIN}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=p11 lab=n3}
 C {devices/lab_pin.sym} 220 -370 0 1 {name=p12 lab=n3}
 C {devices/lab_pin.sym} 220 -400 0 1 {name=p13 lab=VIN}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -400 0 0 {name=Md6 L=4 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -400 0 0 {name=Md6 L=5.6 W=14 nf=1 mult=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 -430 0 1 {name=p14 lab=VIN}
 C {devices/lab_pin.sym} 480 -400 0 0 {name=p15 lab=n3}
 C {devices/lab_pin.sym} 520 -370 0 1 {name=p16 lab=EAO}
