@@ -47,13 +47,13 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=p27 lab=PB}
 C {devices/lab_pin.sym} 420 30 0 1 {name=p28 lab=PB}
 C {devices/lab_pin.sym} 420 0 0 1 {name=p29 lab=VIN}
 T {lvt cascode} 360 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 -200 0 0 {name=MP2 L=8 W=3 nf=3 mult=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 -200 0 0 {name=MP2 L=8 W=3 nf=3 mult=1 ad=0.87 as=0.87 pd=7.74 ps=7.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 770 -230 0 1 {name=p30 lab=VIN}
 C {devices/lab_pin.sym} 730 -200 0 0 {name=p31 lab=PB}
 C {devices/lab_pin.sym} 770 -170 0 1 {name=p32 lab=PM2}
 C {devices/lab_pin.sym} 770 -200 0 1 {name=p33 lab=VIN}
 T {0.75 uA, three fingers} 710 -155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 0 0 0 {name=MP2C L=3 W=3 nf=3 mult=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 0 0 0 {name=MP2C L=3 W=3 nf=3 mult=1 ad=0.87 as=0.87 pd=7.74 ps=7.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 770 -30 0 1 {name=p34 lab=PM2}
 C {devices/lab_pin.sym} 730 0 0 0 {name=p35 lab=PB}
 C {devices/lab_pin.sym} 770 30 0 1 {name=p36 lab=NC}

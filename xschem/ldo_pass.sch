@@ -11,7 +11,7 @@ C {devices/ipin.sym} 0 -120 0 0 {name=p3 lab=PG}
 C {devices/opin.sym} 0 -90 0 0 {name=p4 lab=VOUT}
 C {devices/ipin.sym} 0 -60 0 0 {name=p5 lab=EN}
 C {devices/iopin.sym} 0 -30 0 0 {name=p6 lab=NW}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MP L=0.18 W=1800 nf=360 mult=1 ad=261 as=262.45 pd=1904.4 ps=1914.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MP L=0.18 W=1800 nf=360 mult=1 ad=283.05 as=270 pd=2003.22 ps=1908 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l1 lab=VIN}
 C {devices/lab_pin.sym} 280 0 0 1 {name=l2 lab=PG}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l3 lab=VOUT}
@@ -21,7 +21,7 @@ needs 1370 um at ss_cold, and the extra
 width keeps MP out of deep triode at
 20 mA, ss_hot, where the loop gain sets settling} 340 40 0 0 0.2 0.2 {}
 T {L is 0.18 because 0.15 leaks about 4 uA at ff_hot.} 340 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MC L=0.15 W=200 nf=40 mult=1 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MC L=0.15 W=200 nf=40 mult=1 ad=34.45 as=33 pd=223.78 ps=213.2 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l5 lab=VIN}
 C {devices/lab_pin.sym} 580 0 0 1 {name=l6 lab=EN}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l7 lab=NW}
