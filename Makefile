@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME ?= $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 
-.PHONY: all netlist function test signoff check-tools plots clean
+.PHONY: all netlist function test signoff check-tools plots crossings clean
 
 all: netlist
 
@@ -37,6 +37,19 @@ test: netlist
 
 signoff: netlist
 	signoff run signoff/ldo.toml
+
+# Crossings of the corners, run once outside CI and recorded in doc/crossings.rst
+CROSSINGS := signoff/crossings/ldo_crossings.toml
+CROSSING_CORNERS := ss_res_low_cap_high ff_res_high_cap_low ff_hot_low_supply ss_cold_high_supply
+crossings: netlist
+	@mkdir -p build
+	@for corner in $(CROSSING_CORNERS); do \
+	  signoff sim $(CROSSINGS) function --corner $$corner; \
+	  signoff sim $(CROSSINGS) dc --corner $$corner; \
+	  signoff sim $(CROSSINGS) stability --corner $$corner --at iload=0,1e-4,1e-3,0.02; \
+	  signoff sim $(CROSSINGS) step --corner $$corner; \
+	  signoff sim $(CROSSINGS) startup --corner $$corner --at iload=0,0.02; \
+	done 2>&1 | grep -E '^(function|dc|stability|step|startup) |rror' | tee build/crossings.txt
 
 plots: netlist
 	tclsh scripts/plots.tcl
