@@ -110,8 +110,8 @@ Our reading is that this amplifier, biased at a few microamperes, cannot slew
 EAO fast enough for a 20 mA/us edge in either direction without giving up the
 margin. The reference design gets there with adaptive bias of the error
 amplifier ("Improved transient response capacitor less low dropout regulator
-employing adaptive bias and bulk modulation", Section 2.3), which is the next
-step to try.
+employing adaptive bias and bulk modulation", Section 2.3), which this IP leaves
+to later work, so the revision below stays within the first cut's topology.
 
 The accuracy spread with mismatch
 ---------------------------------
@@ -122,3 +122,123 @@ mismatch is referred to the input through the degenerated pair's 11 uS to 15 uS.
 Longer boost sinks (L = 12 um) took the spread from 19 mV to 16 mV at no cost.
 Loads of 160 um2 brought it to 9 mV but cost the settling after the falling step
 at ff_hot (4.1 us) and left 47 deg of margin at ss_cold, so they were not taken.
+
+The revised loop misses 200 mV too
+----------------------------------
+
+Three attempts were made on the loop after the first cut, each with its hand
+calculation in doc/stability.rst written first, then the step, stability and
+iq testbenches at the five corners (``signoff sim`` on the schematic, the
+amplifier's 78 um2 loads in every attempt). A margin under 45 deg at any of
+0, 100 uA, 1 mA and 20 mA rejects an attempt, as does a ground current over
+60 uA at tt. "none" means VOUT never settled in the window, because the loop
+rang.
+
+Attempt 1: R_PG 23 kOhm, K = 100 (Mb2 18/0.18), Mb1 18/1.5, C_EAO 8.1 pF,
+Rs 28 kOhm, divider 8 uA.
+
+=========== ========== ========= ======== ======== ============== =======
+Corner      Undershoot Overshoot Settle   Settle   Worst margin   Ground
+            (mV)       (mV)      rise     fall     deg (load)     current
+                                 (us)     (us)                    (uA)
+=========== ========== ========= ======== ======== ============== =======
+tt          229        396       2.58     2.12     3 (100 uA)     57.5   
+ss_cold     176        258       2.24     none     -3 (100 uA)    65.9   
+ss_hot      280        264       3.22     2.74     15 (100 uA)    46.8   
+ff_hot      325        541       2.84     2.66     19 (100 uA)    47.2   
+ff_cold     202        496       2.28     none     -2 (100 uA)    71.8   
+=========== ========== ========= ======== ======== ============== =======
+
+The 100 uA crossover moved above the PG pole, and the low driver ratio made EAO
+swing 0.4 V across the step, which the integral path slews through the whole
+edge.
+
+Attempt 2: as attempt 1 with K = 2500 and Mb1 6/1.5.
+
+=========== ========== ========= ======== ======== ============== =======
+Corner      Undershoot Overshoot Settle   Settle   Worst margin   Ground
+            (mV)       (mV)      rise     fall     deg (load)     current
+                                 (us)     (us)                    (uA)
+=========== ========== ========= ======== ======== ============== =======
+tt          210        201       1.27     1.93     10 (1 mA)      57.4   
+ss_cold     155        140       1.16     none     0 (100 uA)     65.8   
+ss_hot      267        227       1.53     1.83     20 (1 mA)      46.7   
+ff_hot      285        306       1.51     1.95     14 (1 mA)      47.1   
+ff_cold     168        144       1.20     none     -1 (100 uA)    71.7   
+=========== ========== ========= ======== ======== ============== =======
+
+The fastest of the three and the only one that meets 200 mV anywhere in both
+directions (tt, ss_cold, ff_cold), but unstable from 100 uA up.
+
+Attempt 3: the first cut with R_PG 23 kOhm and Mb1 6/1.5.
+
+=========== ========== ========= ======== ======== ============== =======
+Corner      Undershoot Overshoot Settle   Settle   Worst margin   Ground
+            (mV)       (mV)      rise     fall     deg (load)     current
+                                 (us)     (us)                    (uA)
+=========== ========== ========= ======== ======== ============== =======
+tt          245        322       1.98     2.23     40 (1 mA)      67.3   
+ss_cold     181        223       1.75     1.85     32 (100 uA)    74.4   
+ss_hot      317        250       2.54     2.68     52 (1 mA)      55.0   
+ff_hot      338        497       2.30     2.75     45 (5 mA)      58.3   
+ff_cold     186        234       1.64     1.98     28 (1 mA)      83.1   
+=========== ========== ========= ======== ======== ============== =======
+
+The PG pole rose, but G2 rose with the wider Mb1, so the margin at 100 uA and
+1 mA fell to 28 deg to 45 deg, the deviation barely moved, and the ground
+current went to 67 uA.
+
+Two more runs, outside the three attempts, are recorded because they closed
+directions. A resistor in series with C_EAO (10 kOhm, a zero near 2 MHz) made
+the Cc path a derivative path and left no margin from 100 uA to 5 mA. A bounded
+sweep of attempt 2's neighbourhood (C_EAO 11.6 pF to 18.5 pF, R_PG 23 kOhm and
+35 kOhm, Mb1 3 um and 6 um wide, twelve points at ss_cold, ff_cold, ff_hot and
+ss_hot) found no point with 45 deg at every load. Its best deviation with at
+least 40 deg was 325 mV and 467 mV at ff_hot.
+
+The design keeps the first cut's loop. Its figures, with the 78 um2 loads:
+
+=========== ========== ========= ======== ======== ============== =======
+Corner      Undershoot Overshoot Settle   Settle   Worst margin   Ground
+            (mV)       (mV)      rise     fall     deg (load)     current
+                                 (us)     (us)                    (uA)
+=========== ========== ========= ======== ======== ============== =======
+tt          253        351       2.13     2.10     54 (0)         53.4   
+ss_cold     193        242       1.99     1.76     48 (0)         56.1   
+ss_hot      329        252       2.92     2.65     54 (0)         46.9   
+ff_hot      343        509       2.34     2.59     55 (0)         50.2   
+ff_cold     193        250       1.69     1.86     52 (5 mA)      61.6   
+=========== ========== ========= ======== ======== ============== =======
+
+The deviation rows stay in signoff/pending with these figures and the three
+attempts above.
+
+The accuracy spread after the larger loads
+------------------------------------------
+
+Three further attempts at the mismatch rows, each judged by the dc testbench's
+30-sample run at tt and 1.80 V and then by the stability and step testbenches:
+
+* loads of 78 um2 (W 14, L 5.6) and Rs 28 kOhm: 8.7 mV (one sigma at VOUT), but
+  38 deg of margin at ss_cold with no load, because beta gm1/Cc moved up to the
+  crossover,
+* the same with Cc 3.2 pF to hold that zero: 28 deg at 100 uA (ss_cold and
+  ff_cold), because Kp grew with Cc,
+* the same with C_EAO 22.7 pF to hold Kp: 41 deg at 1 mA at ff_cold and 4.2 us
+  of settling after the falling step at ff_hot, because EAO slews slower.
+
+A fourth, loads of 112 um2 (W 14, L 8) at the first cut's degeneration, gave
+8.7 mV with 3.9 us of settling after the falling step at ff_hot. The loads of
+78 um2 alone keep every other row and give 11.7 mV (16 mV in the first cut), so
+they stay. A 4x larger input pair gave no change, which confirms that the loads
+dominate. The rows stay pending with that figure.
+
+Line regulation
+---------------
+
+The line testbench sweeps VIN from 1.65 V to 1.95 V at 0 and 20 mA. The first
+cut's VOUT moved 11 mV to 16 mV over that range, the 78 um2 loads give 6 mV to
+10 mV (the longer channel raises Md6's output resistance), and loads of 112 um2
+gave 4.2 mV to 6.6 mV but failed the settling row as above. The row stays pending
+at the 78 um2 figure. A cascode on the loads would remove Md6's source-drain
+swing, and is the next thing to try.

@@ -15,27 +15,35 @@ proc simulate {bench} {
     puts $output
 }
 
-proc plot {data output title xrange} {
+# One panel for each column after time, VOUT on top
+proc plot {data output title xrange labels} {
     if {![file exists $data]} {
         puts stderr "plots: $data was not written"
         exit 1
     }
-    set script [join [list \
-        "set terminal png size 640,360 font ',9'" \
+    set rows [llength $labels]
+    set lines [list \
+        "set terminal png size 640,[expr {140 + 140 * $rows}] font ',9'" \
         "set output '$output'" \
-        "set title '$title'" \
-        "set xlabel 'time (us)'" \
-        "set ylabel 'VOUT (V)'" \
+        "set multiplot layout $rows,1 title '$title'" \
         "set xrange \[$xrange\]" \
         "set grid" \
-        "plot '$data' using (\$1*1e6):2 skip 1 with lines notitle"] "; "]
-    exec gnuplot -e $script
+        "set lmargin 10"]
+    set column 2
+    foreach label $labels {
+        if {$column == $rows + 1} { lappend lines "set xlabel 'time (us)'" }
+        lappend lines "set ylabel '$label (V)'" \
+            "plot '$data' using (\$1*1e6):$column skip 1 with lines notitle"
+        incr column
+    }
+    lappend lines "unset multiplot"
+    exec gnuplot -e [join $lines "; "]
 }
 
 simulate step
 plot build/signoff/ldo.sim.step/spec/step/tt/step.txt doc/step_tt.png \
-    "Load step 0.1 mA to 20 mA and back, 1 us edges, tt (schematic)" 5:45
+    "Load step 0.1 mA to 20 mA and back, 1 us edges, tt" 5:45 {VOUT EAO PG NW}
 
 simulate startup
 plot build/signoff/ldo.sim.startup/spec/startup/tt_iload_0.02/startup.txt doc/startup_tt.png \
-    "EN rises at 2 us and falls at 40 us, 20 mA load, tt (schematic)" 0:60
+    "EN rises at 2 us and falls at 40 us, 20 mA load, tt" 0:60 {VOUT}
