@@ -194,7 +194,7 @@ the Cc path a derivative path and left no margin from 100 uA to 5 mA. A bounded
 sweep of attempt 2's neighbourhood (C_EAO 11.6 pF to 18.5 pF, R_PG 23 kOhm and
 35 kOhm, Mb1 3 um and 6 um wide, twelve points at ss_cold, ff_cold, ff_hot and
 ss_hot) found no point with 45 deg at every load. Its best deviation with at
-least 40 deg was 325 mV and 467 mV at ff_hot.
+least 40 deg was 343 mV and 498 mV at ff_hot.
 
 The design keeps the first cut's loop. Its figures, with the 78 um2 loads:
 
