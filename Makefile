@@ -1,21 +1,22 @@
-# obeldo build: xschem netlists of the leaf cells, testbench runs and sign-off
+# obeldo build: xschem netlists of the leaf cells, the drawn layout, testbench runs and sign-off
 
 CELLS := ldo_bias ldo_ea ldo_drv ldo_pass ldo_fb
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM_HOME ?= $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 
-.PHONY: all netlist function test signoff check-tools plots crossings clean
+.PHONY: all netlist layout function test signoff check-tools plots crossings clean
 
-all: netlist
+all: netlist layout
 
 check-tools:
 	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set (it must name the folder that holds sky130A)"; exit 1; }
 	@test -f "$(XSCHEMRC)" || { echo "error: no xschemrc at $(XSCHEMRC): is sky130A installed under PDK_ROOT?"; exit 1; }
-	@for tool in xschem ngspice tclsh signoff; do \
+	@for tool in xschem ngspice tclsh magic signoff; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH"; exit 1; }; done
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/ldo_full.spice
 
 # xschem exits 1 without a netlist when HOME has no .xschem, and runs started in
 # the same second can fail, so the leaves are netlisted one after another.
@@ -25,6 +26,23 @@ build/xschem/%.spice: xschem/%.sch | check-tools
 	@rm -f $@
 	HOME="$(XSCHEM_HOME)" xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "error: $@ has no subcircuit $*"; rm -f $@; exit 1; }
+
+# The top cell with every leaf, for LVS and extraction. xschem comments out a
+# leaf's own .subckt and .ends lines, so they are restored here.
+build/ldo_full.spice: $(NETLISTS) spice/ldo.spice
+	@for cell in $(CELLS); do \
+	  sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$$cell.spice; \
+	done > $@.new
+	@cat spice/ldo.spice >> $@.new
+	@mv $@.new $@
+
+layout: build/layout/ldo.gds
+
+build/layout/ldo.gds: layout/ldo.tcl | check-tools
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ldo.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "error: $@ was not written"; exit 1; }
 
 xschem/ldo_fb.sch: xschem/ldo_fb.tcl
 	cd xschem && tclsh ldo_fb.tcl > ldo_fb.sch.new && mv ldo_fb.sch.new ldo_fb.sch

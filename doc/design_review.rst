@@ -129,10 +129,11 @@ Second review
      - Rows that the specification states on the extracted netlist are judged
        on the schematic.
      - medium
-     - Not built yet. Once the regulator is drawn, those rows move to a
-       configuration of kind analog. The layout row of signoff/pending says so.
-     - signoff/pending (layout)
-     - open
+     - The regulator is drawn (layout/ldo.tcl), and signoff/ldo.toml lists the
+       top cell alone with its layout, so every testbench but the stability
+       one runs the whole extraction (third review, finding 22).
+     - every extracted row; signoff/ldo_layout.toml for DRC and LVS
+     - STATUS_EXTRACTED
    * - 4
      - A dip after the falling step is not counted as deviation.
      - medium
@@ -141,3 +142,131 @@ Second review
        include a second swing larger than the first.
      - undershoot and overshoot; tests/waveform.test
      - measurement passed its tests; the rows are missed
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed from its netlists, testbenches, sign-off table and
+step waveforms. Finding 16 was withdrawn by the reviewers themselves, because
+finding 20 shows that the loop needs the wide pass device at 20 mA and ss_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 11
+     - Load step: VOUT falls 300 mV in 80 ns while PG moves 120 mV, and climbs
+       through the falling edge. Deviation 182 mV to 327 mV and 244 mV to
+       502 mV.
+     - high
+     - Three attempts on the revised loop (PG pole raised with R_PG's current,
+       Kp raised with C_EAO made small, K = 100 and K = 2500, Mb1 wider), each
+       with its hand calculation. None kept the margin, so the first cut's loop
+       stays (doc/stability.rst, doc/failures.rst).
+     - undershoot, overshoot, settle_rise, settle_fall at five corners
+     - settling passed; deviation missed (signoff/pending)
+   * - 12
+     - With K = 2500 the PG pole stays at 1.5 MHz to 2 MHz at every light load,
+       which caps Kp at 0.14.
+     - high
+     - As finding 11. Attempt 1 lowered K to 100 and lost the margin at
+       100 uA, because the 100 uA crossover still sat above the PG pole.
+     - phase_margin at 0, 100 uA and 20 mA; row phase_margin_1ma
+     - passed
+   * - 13
+     - Mismatch spread of 16 mV (one sigma) at VOUT.
+     - high
+     - Loads of 78 um2 (W 14, L 5.6) bring it to 11.7 mV. Three further
+       attempts (less degeneration with Cc and C_EAO rescaled, larger loads)
+       reached 8.7 mV but each lost margin or settling.
+     - vout_min_mismatch, vout_max_mismatch
+     - missed (signoff/pending)
+   * - 14
+     - VOUT moves 11 mV to 16 mV over the supply range.
+     - medium
+     - The longer loads raise Md6's output resistance, 6 mV to 10 mV now. The
+       project row line holds it to 5 mV.
+     - row line (line testbench at 0 and 20 mA); vout_min and vout_max at three
+       supplies
+     - missed (signoff/pending)
+   * - 15
+     - Start-up waits 8 us while EAO charges 16 pF.
+     - low
+     - C_EAO stays at 16 pF, because every smaller C_EAO tried lost margin.
+       Start-up takes at most 13.9 us at ss_cold against 20 us.
+     - startup_time
+     - passed
+   * - 16
+     - Withdrawn (wide pass device and PG speed).
+     - withdrawn
+     - MP keeps 1.8 mm.
+     - settle_rise at ss_hot
+     - passed
+   * - 17
+     - ldo_bias named its mirror gate PG, the pass gate's name one level up.
+     - low
+     - Renamed PB.
+     - reading of build/xschem/ldo_bias.spice
+     - done
+   * - 18
+     - ldo_bias.sch was typed by a script that is not kept.
+     - low
+     - The schematic now says that it is edited by hand.
+     - reading of xschem/ldo_bias.sch
+     - done
+
+Review of the loop revision
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 19
+     - A small driver ratio pulls EAO down to its floor at ff_hot with no load.
+     - high
+     - K stays 2500. The dc testbench prints EAO's margin over Md4's
+       saturation at ff_hot and 0 A.
+     - row eao_floor; vout_max at ff_hot; ea_headroom
+     - passed
+   * - 20
+     - A 0.9 mm pass device leaves no loop gain at 20 mA, ss_hot, 1.65 V.
+     - high
+     - MP stays 1.8 mm.
+     - settle_rise at ss_hot
+     - passed
+   * - 21
+     - Taking the boost out of the cascodes costs margin and slew.
+     - medium
+     - Each cascode keeps 11.5 uA. The mismatch work used load area and
+       degeneration instead.
+     - phase_margin; overshoot; vout_min_mismatch and vout_max_mismatch
+     - margin passed; overshoot and mismatch missed
+   * - 22
+     - Extracted rows would run on leaf extractions, and the area row would get
+       no figure.
+     - medium
+     - signoff/ldo.toml lists ldo alone, with build/layout/ldo.gds and a
+       netlist of the top cell with every leaf.
+     - every extracted row; area
+     - STATUS_EXTRACTED
+   * - 23
+     - The ground-current targets did not add up, and an 8 uA divider costs
+       no-load margin.
+     - low
+     - The divider keeps 17 uA. Attempts 1 and 2 took it to 8 uA and lost the
+       no-load margin at ss_cold.
+     - ground_current
+     - passed
