@@ -16,7 +16,7 @@ check-tools:
 	@for tool in xschem ngspice tclsh magic signoff; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH"; exit 1; }; done
 
-netlist: $(NETLISTS) build/ldo_full.spice
+netlist: $(NETLISTS) build/ldo_leaves.spice build/ldo_full.spice
 
 # xschem exits 1 without a netlist when HOME has no .xschem, and runs started in
 # the same second can fail, so the leaves are netlisted one after another.
@@ -27,14 +27,17 @@ build/xschem/%.spice: xschem/%.sch | check-tools
 	HOME="$(XSCHEM_HOME)" xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "error: $@ has no subcircuit $*"; rm -f $@; exit 1; }
 
-# The top cell with every leaf, for LVS and extraction. xschem comments out a
-# leaf's own .subckt and .ends lines, so they are restored here.
-build/ldo_full.spice: $(NETLISTS) spice/ldo.spice
+# Every leaf in one file, and the top cell with every leaf for LVS and
+# extraction. xschem comments out a leaf's own .subckt and .ends lines, so they
+# are restored here.
+build/ldo_leaves.spice: $(NETLISTS)
 	@for cell in $(CELLS); do \
 	  sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$$cell.spice; \
 	done > $@.new
-	@cat spice/ldo.spice >> $@.new
 	@mv $@.new $@
+
+build/ldo_full.spice: build/ldo_leaves.spice spice/ldo.spice
+	cat build/ldo_leaves.spice spice/ldo.spice > $@
 
 layout: build/layout/ldo.gds
 

@@ -24,32 +24,32 @@ C {devices/ipin.sym} -200 -300 0 0 {name=p5 lab=NB}
 C {devices/ipin.sym} -200 -270 0 0 {name=p6 lab=NC}
 C {devices/iopin.sym} -200 -240 0 0 {name=p7 lab=VOUT}
 C {devices/opin.sym} -200 -210 0 0 {name=p8 lab=EAO}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=Md5 L=5.6 W=14 nf=1 mult=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=Md5 L=5.6 W=14 nf=4 mult=1 ad=2.03 as=2.03 pd=15.16 ps=15.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -430 0 1 {name=p10 lab=VIN}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=p11 lab=n3}
 C {devices/lab_pin.sym} 220 -370 0 1 {name=p12 lab=n3}
 C {devices/lab_pin.sym} 220 -400 0 1 {name=p13 lab=VIN}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -400 0 0 {name=Md6 L=5.6 W=14 nf=1 mult=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -400 0 0 {name=Md6 L=5.6 W=14 nf=4 mult=1 ad=2.03 as=2.03 pd=15.16 ps=15.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 -430 0 1 {name=p14 lab=VIN}
 C {devices/lab_pin.sym} 480 -400 0 0 {name=p15 lab=n3}
 C {devices/lab_pin.sym} 520 -370 0 1 {name=p16 lab=EAO}
 C {devices/lab_pin.sym} 520 -400 0 1 {name=p17 lab=VIN}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -250 0 0 {name=Md3 L=1 W=30 nf=1 mult=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -250 0 0 {name=Md3 L=1 W=30 nf=4 mult=1 ad=4.35 as=8.7 pd=31.16 ps=62.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -280 0 1 {name=p18 lab=n3}
 C {devices/lab_pin.sym} 180 -250 0 0 {name=p19 lab=NC}
 C {devices/lab_pin.sym} 220 -220 0 1 {name=p20 lab=n1}
 C {devices/lab_pin.sym} 220 -250 0 1 {name=p21 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -250 0 0 {name=Md4 L=1 W=30 nf=1 mult=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -250 0 0 {name=Md4 L=1 W=30 nf=4 mult=1 ad=4.35 as=6.525 pd=31.16 ps=46.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -280 0 1 {name=p22 lab=EAO}
 C {devices/lab_pin.sym} 480 -250 0 0 {name=p23 lab=NC}
 C {devices/lab_pin.sym} 520 -220 0 1 {name=p24 lab=n2}
 C {devices/lab_pin.sym} 520 -250 0 1 {name=p25 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=Md1 L=2 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=Md1 L=2 W=10 nf=2 mult=1 ad=2.9 as=2.9 pd=21.16 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -130 0 1 {name=p26 lab=n1}
 C {devices/lab_pin.sym} 180 -100 0 0 {name=p27 lab=VREFI}
 C {devices/lab_pin.sym} 220 -70 0 1 {name=p28 lab=s1}
 C {devices/lab_pin.sym} 220 -100 0 1 {name=p29 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -100 0 0 {name=Md2 L=2 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -100 0 0 {name=Md2 L=2 W=10 nf=2 mult=1 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -130 0 1 {name=p30 lab=n2}
 C {devices/lab_pin.sym} 480 -100 0 0 {name=p31 lab=FB}
 C {devices/lab_pin.sym} 520 -70 0 1 {name=p32 lab=s2}
@@ -59,12 +59,12 @@ C {devices/lab_pin.sym} 370 20 0 1 {name=p34 lab=tail}
 C {devices/lab_pin.sym} 330 50 0 0 {name=p35 lab=NB}
 C {devices/lab_pin.sym} 370 80 0 1 {name=p36 lab=VSS}
 C {devices/lab_pin.sym} 370 50 0 1 {name=p37 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 50 -100 0 0 {name=Mx1 L=12 W=60 nf=30 mult=1 ad=8.7 as=9.28 pd=68.7 ps=73.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 50 -100 0 0 {name=Mx1 L=12 W=60 nf=4 mult=1 ad=8.7 as=13.05 pd=61.16 ps=91.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 70 -130 0 1 {name=p38 lab=n1}
 C {devices/lab_pin.sym} 30 -100 0 0 {name=p39 lab=NB}
 C {devices/lab_pin.sym} 70 -70 0 1 {name=p40 lab=VSS}
 C {devices/lab_pin.sym} 70 -100 0 1 {name=p41 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 650 -100 0 0 {name=Mx2 L=12 W=60 nf=30 mult=1 ad=8.7 as=9.28 pd=68.7 ps=73.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 650 -100 0 0 {name=Mx2 L=12 W=60 nf=4 mult=1 ad=8.7 as=8.7 pd=61.16 ps=61.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 670 -130 0 1 {name=p42 lab=n2}
 C {devices/lab_pin.sym} 630 -100 0 0 {name=p43 lab=NB}
 C {devices/lab_pin.sym} 670 -70 0 1 {name=p44 lab=VSS}
