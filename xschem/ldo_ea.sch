@@ -12,8 +12,8 @@ T {wide cascodes, 11.5 uA each:
 keeps gm3/Cc well above crossover} 560 -330 0 0 0.2 0.2 {}
 T {pair 1.5 uA each, degenerated so
 the slew rate grows without raising gm1} 240 -180 0 0 0.2 0.2 {}
-T {cascode boost sinks, 10 uA: the W/L
-of ten units at L = 12 for matching} 690 -180 0 0 0.2 0.2 {}
+T {cascode boost sinks, 10 uA: four
+15 um fingers at L = 12 for matching} 690 -180 0 0 0.2 0.2 {}
 T {3 uA tail, three units} 390 10 0 0 0.2 0.2 {}
 T {16 pF: sets Cc/C_EAO near 0.14} 780 -330 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -440 0 0 {name=p1 lab=VIN}
