@@ -6,7 +6,6 @@
 ven en_src 0 pwl(0 0 1u 0 1.1u {vdd})
 ren en_src en 1k
 xdut vin 0 vout vout vref ibias en ldo
-.include spice/ldo_wires.spice
 
 * load with compliance: full current above 0.3 V, none at 0 V
 vctl ctl 0 pwl(0 100u 30u 100u 31u 20m 50u 20m 51u 100u)

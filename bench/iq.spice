@@ -6,7 +6,6 @@
 ven en_src 0 pwl(0 0 1u 0 1.1u {vdd})
 ren en_src en 1k
 xdut vin gnd_ldo vout vout vref ibias en ldo
-.include spice/ldo_wires.spice
 vgnd gnd_ldo 0 0
 
 .tran 10n 50u

@@ -6,7 +6,6 @@
 * EN rides on the swept supply
 ren sup en 1k
 xdut vin 0 vout vout vref ibias en ldo
-.include spice/ldo_wires.spice
 
 vctl ctl 0 {iload}
 bload vout 0 i = v(ctl) * min(1, max(v(vout), 0) / 0.3)

@@ -6,7 +6,6 @@
 ven en_src 0 pwl(0 0 2u 0 2.1u {vdd} 40u {vdd} 40.1u 0)
 ren en_src en 1k
 xdut vin 0 vout vout vref ibias en ldo
-.include spice/ldo_wires.spice
 
 vctl ctl 0 {iload}
 bload vout 0 i = v(ctl) * min(1, max(v(vout), 0) / 0.3)

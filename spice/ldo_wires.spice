@@ -1,14 +1,16 @@
-* ldo wire-load estimates on the schematic, dropped once the layout is extracted.
-* The testbenches include this file after the instance xdut.
+* Wiring of the top cell's loop nets, for the stability testbench, which runs on
+* the leaves' schematics. Each value is the net's total capacitance in the
+* extraction of build/layout/ldo.gds (signoff extract signoff/ldo_layout.toml ldo),
+* less what the schematic already holds.
 
-* EAO runs from the amplifier to Mb1 across the block, about 100 um of metal 1
-cw_eao xdut.eao 0 20f
+* EAO: mostly C_EAO's top plate over its VSS bottom plates
+cw_eao xdut.eao 0 790f
 
-* PG spans the 360-finger pass array, about 700 um of metal 2 over the gates
-cw_pg xdut.pg 0 150f
+* PG: across the pass array and up to the driver
+cw_pg xdut.pg 0 220f
 
-* NW to substrate: the pass device's well, about 1,300 um2 at 0.12 fF/um2
-cw_nw xdut.nw 0 150f
+* NW: the pass device's well, 1,430 um2, and C1's top plate over the array
+cw_nw xdut.nw 0 690f
 
-* FB is a short tap in the middle of the divider
-cw_fb xdut.fb 0 10f
+* FB: about 300 um from the divider to the amplifier
+cw_fb xdut.fb 0 64f

@@ -8,11 +8,11 @@ T {Pseudo-telescopic error amplifier} -200 -520 0 0 0.4 0.4 {}
 T {lvt loads, 78 um2 each: offset and VIN term} 240 -470 0 0 0.2 0.2 {}
 T {Cc returned into Md3's source,
 so the Miller loop stays negative} -170 -330 0 0 0.2 0.2 {}
-T {wide cascodes, 11.5 uA each:
+T {wide cascodes, 13.5 uA each:
 keeps gm3/Cc well above crossover} 560 -330 0 0 0.2 0.2 {}
 T {pair 1.5 uA each, degenerated so
 the slew rate grows without raising gm1} 240 -180 0 0 0.2 0.2 {}
-T {cascode boost sinks, 10 uA: four
+T {cascode boost sinks, 12 uA: four
 15 um fingers at L = 12 for matching} 690 -180 0 0 0.2 0.2 {}
 T {3 uA tail, three units} 390 10 0 0 0.2 0.2 {}
 T {16 pF: sets Cc/C_EAO near 0.14} 780 -330 0 0 0.2 0.2 {}
