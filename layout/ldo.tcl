@@ -986,7 +986,7 @@ proc draw_ldo_drv {} {
     set mhp_x [on_grid [expr {($x1 + $x2) / 2.0}]]
     vertical metal1 $mhp_x [expr {$enb_y - $bus / 2.0}] $y2 0.32
 
-    # Each hold gate reaches its rail through one via, which a planted fault moves to the other rail.
+    # Each hold gate reaches its rail through one via
     paint_box via1 [expr {$mhe_x - 0.13}] [expr {$enb_y - 0.13}] [expr {$mhe_x + 0.13}] [expr {$enb_y + 0.13}] ;# Mhe gate on ENB
     paint_box via1 [expr {$mhp_x - 0.13}] [expr {$en_y - 0.13}] [expr {$mhp_x + 0.13}] [expr {$en_y + 0.13}] ;# Mhp gate on EN
 
