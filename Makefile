@@ -50,19 +50,19 @@ build/layout/ldo.gds: layout/ldo.tcl | check-tools
 xschem/ldo_fb.sch: xschem/ldo_fb.tcl
 	cd xschem && tclsh ldo_fb.tcl > ldo_fb.sch.new && mv ldo_fb.sch.new ldo_fb.sch
 
-function: netlist
+function: netlist layout
 	signoff sim signoff/ldo.toml function --corner tt
 
 test: netlist
 	tclsh tests/all.tcl
 
-signoff: netlist
+signoff: netlist layout
 	signoff run signoff/ldo.toml
 
 # Crossings of the corners, run once outside CI and recorded in doc/crossings.rst
 CROSSINGS := signoff/crossings/ldo_crossings.toml
 CROSSING_CORNERS := ss_res_low_cap_high ff_res_high_cap_low ff_hot_low_supply ss_cold_high_supply
-crossings: netlist
+crossings: netlist layout
 	@mkdir -p build
 	@for corner in $(CROSSING_CORNERS); do \
 	  signoff sim $(CROSSINGS) function --corner $$corner; \
@@ -72,8 +72,10 @@ crossings: netlist
 	  signoff sim $(CROSSINGS) startup --corner $$corner --at iload=0,0.02; \
 	done 2>&1 | grep -E '^(function|dc|stability|step|startup) |rror' | tee build/crossings.txt
 
-plots: netlist
+# gnuplot (Debian gnuplot-nox) and ImageMagick (Debian imagemagick) draw the plots
+plots: netlist layout
 	tclsh scripts/plots.tcl
+	tclsh scripts/layout_png.tcl
 
 clean:
 	rm -rf build spec

@@ -509,7 +509,7 @@ proc draw_ldo_ea {} {
     set tail_l 4
     set tail_nf 3
     # Degeneration Rs1/Rs2, each two series segments
-    set degen_l 50
+    set degen_l 42
     # Cc and C_EAO unit arrays
     set cc_w 30
     set cc_l 19.3
@@ -876,7 +876,7 @@ proc draw_ldo_drv {} {
     set eao_hold_w 1
     set eao_hold_l 0.5
     # Rpg in an even number of segments, so that both ends are at the top
-    set rpg_l 250
+    set rpg_l 220
     set rpg_segments 10
 
     set rail 3.0
@@ -1497,9 +1497,11 @@ proc draw_ldo {} {
     foreach {name y} {NC 41.53 VREFI 21.39 FB 20.39 NB 3.887 VOUT 45.55 EAO 47.17} {
         set ea_pin($name) $y
     }
-    foreach {name y} {EAO 3.9 ENB 8.24 EN 9.24 PG 31.555} {
+    foreach {name y} {EAO 3.9 ENB 8.24 EN 9.24} {
         set drv_pin($name) [expr {$drv_top - $y}]
     }
+    # PG leaves the driver 5.315 um below its VIN edge, wherever Rpg's length puts that edge
+    set drv_pin(PG) [expr {$ea_top + 5.315}]
     set fb_pad [expr {$pass_right - 22.325}]
     set vsns_pad [expr {$pass_right - 4.37}]
     set drv_vss [expr {$drv_top - 3.0}]

@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} 220 -280 0 1 {name=p14 lab=VIN}
 C {devices/lab_pin.sym} 180 -250 0 0 {name=p15 lab=PG}
 C {devices/lab_pin.sym} 220 -220 0 1 {name=p16 lab=PG}
 C {devices/lab_pin.sym} 220 -250 0 1 {name=p17 lab=VIN}
-C {sky130_fd_pr/res_high_po_1p41.sym} 420 -250 0 0 {name=Rpg L=250 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 420 -250 0 0 {name=Rpg L=220 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 -280 0 0 {name=p18 lab=VIN}
 C {devices/lab_pin.sym} 420 -220 0 0 {name=p19 lab=PG}
 C {devices/lab_pin.sym} 400 -250 0 0 {name=p20 lab=VSS}

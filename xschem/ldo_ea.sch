@@ -75,11 +75,11 @@ C {devices/lab_pin.sym} 50 -220 0 0 {name=p47 lab=VOUT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 750 -250 0 0 {name=Ce model=cap_mim_m3_1 W=30 L=30 MF=9 spiceprefix=X}
 C {devices/lab_pin.sym} 750 -280 0 0 {name=p48 lab=EAO}
 C {devices/lab_pin.sym} 750 -220 0 0 {name=p49 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 300 -20 0 0 {name=Rs1 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 -20 0 0 {name=Rs1 L=42 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -50 0 0 {name=p50 lab=s1}
 C {devices/lab_pin.sym} 300 10 0 0 {name=p51 lab=tail}
 C {devices/lab_pin.sym} 280 -20 0 0 {name=p52 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 420 -20 0 0 {name=Rs2 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 420 -20 0 0 {name=Rs2 L=42 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 -50 0 0 {name=p53 lab=s2}
 C {devices/lab_pin.sym} 420 10 0 0 {name=p54 lab=tail}
 C {devices/lab_pin.sym} 400 -20 0 0 {name=p55 lab=VSS}
