@@ -33,7 +33,7 @@ First review
    * - 2
      - EAO's floor at ff, 105 C left Mb1 conducting at no load, so VOUT climbed.
      - high
-     - R_PG (about 58 kOhm) from VIN to PG. Mb1 was lengthened to 1.5 um, so
+     - R_PG (about 51 kOhm) from VIN to PG. Mb1 was lengthened to 1.5 um, so
        it needs a few uA before MP conducts.
      - vout_max at ff_hot, 0 A to 20 mA
      - passed

@@ -196,7 +196,8 @@ sweep of attempt 2's neighbourhood (C_EAO 11.6 pF to 18.5 pF, R_PG 23 kOhm and
 ss_hot) found no point with 45 deg at every load. Its best deviation with at
 least 40 deg was 343 mV and 498 mV at ff_hot.
 
-The design keeps the first cut's loop. Its figures, with the 78 um2 loads:
+The design keeps the first cut's loop. Its figures on the schematic, with the
+78 um2 loads, before the change of the next section:
 
 =========== ========== ========= ======== ======== ============== =======
 Corner      Undershoot Overshoot Settle   Settle   Worst margin   Ground
@@ -247,3 +248,29 @@ It still leaves Md3 only 40 mV to 60 mV of drain-source voltage at ss_cold and
 1.65 V, against the 0.1 V that the ea_headroom row asks, because the cascode's
 own drop comes out of the same 1.65 V stack. The row stays pending at the
 78 um2 figure.
+
+The extraction missed the settling after the rising step
+-------------------------------------------------------
+
+The first sign-off run of the drawn regulator took 3.13 us to settle after the
+rising step at ss_hot (2.90 us on the schematic). About 0.15 us of that comes
+from the extracted devices alone, which we checked by simulating the extraction
+with its capacitors removed (3.05 us), and the rest from the wiring. The tail is
+the divider loop at 20 mA, where MP sits in triode, so it shortens with beta
+gm1/C_EAO. Lowering the degeneration alone costs the no-load margin at ss_cold,
+and R_PG buys that back through a higher PG pole.
+
+Fix: Rs from 46 kOhm to 39 kOhm (50 um to 42 um) and R_PG from 58 kOhm to
+51 kOhm (250 um to 220 um). On the extraction the settling at ss_hot is 2.91 us,
+the no-load margin at ss_cold 46 deg and the ground current at tt 58.7 uA. The
+driver's PG pin in the top cell now follows Rpg's length, which had moved it
+off its strap.
+
+The drawn boost sinks carry 12 uA
+---------------------------------
+
+The sinks were drawn as four 15 um fingers each instead of thirty 2 um fingers,
+to fit under C_EAO, and the wider fingers carry 12 uA instead of 10 uA from the
+same NB. Narrower or longer fingers shifted the amplifier's rows and broke its
+spacing to Cc and the top cell's wiring, so the schematic follows the drawing
+and the 4 uA is booked in the ground current.

@@ -8,8 +8,8 @@ T {Pass-gate driver} -200 -420 0 0 0.4 0.4 {}
 T {long Mb1: a few uA at the EAO
 floor at ff, 105 C} 20 -40 0 0 0.2 0.2 {}
 T {weak diode, W/L about 1/2500 of MP} 240 -300 0 0 0.2 0.2 {}
-T {about 58 kOhm: sets the PG node
-at light load, 9 uA at no load (tt)} 440 -250 0 0 0.2 0.2 {}
+T {about 51 kOhm: sets the PG node
+at light load, 10 uA at no load (tt)} 440 -250 0 0 0.2 0.2 {}
 T {PG hold while EN is low} 640 -300 0 0 0.2 0.2 {}
 T {EAO hold while EN is low} 640 -40 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -340 0 0 {name=p1 lab=VIN}

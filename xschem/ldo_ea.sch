@@ -83,4 +83,4 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 420 -20 0 0 {name=Rs2 L=42 model=res_high_
 C {devices/lab_pin.sym} 420 -50 0 0 {name=p53 lab=s2}
 C {devices/lab_pin.sym} 420 10 0 0 {name=p54 lab=tail}
 C {devices/lab_pin.sym} 400 -20 0 0 {name=p55 lab=VSS}
-T {46 kOhm each} 440 -40 0 0 0.2 0.2 {}
+T {39 kOhm each} 440 -40 0 0 0.2 0.2 {}
