@@ -92,7 +92,7 @@ First review
      - low
      - Units 1.41 um wide and 74 um2 each, now in two parallel strings.
      - vout_min_mismatch and vout_max_mismatch
-     - missed for another cause (signoff/pending)
+     - passed
 
 Second review
 -------------
@@ -133,7 +133,7 @@ Second review
        top cell alone with its layout, so every testbench but the stability
        one runs the whole extraction (third review, finding 22).
      - every extracted row; signoff/ldo_layout.toml for DRC and LVS
-     - STATUS_EXTRACTED
+     - passed
    * - 4
      - A dip after the falling step is not counted as deviation.
      - medium
@@ -182,11 +182,11 @@ finding 20 shows that the loop needs the wide pass device at 20 mA and ss_hot.
    * - 13
      - Mismatch spread of 16 mV (one sigma) at VOUT.
      - high
-     - Loads of 78 um2 (W 14, L 5.6) bring it to 11.7 mV. Three further
-       attempts (less degeneration with Cc and C_EAO rescaled, larger loads)
-       reached 8.7 mV but each lost margin or settling.
-     - vout_min_mismatch, vout_max_mismatch
-     - missed (signoff/pending)
+     - Loads of 78 um2 (W 14, L 5.6) and degeneration of 39 kOhm bring it to
+       10 mV on the extraction. Three further attempts reached 8.7 mV but each
+       lost margin or settling. The 6 mV budget is not reached.
+     - vout_min_mismatch, vout_max_mismatch (30 samples at three supplies)
+     - passed, highest sample 1 mV inside the band
    * - 14
      - VOUT moves 11 mV to 16 mV over the supply range.
      - medium
@@ -261,7 +261,7 @@ Review of the loop revision
      - signoff/ldo.toml lists ldo alone, with build/layout/ldo.gds and a
        netlist of the top cell with every leaf.
      - every extracted row; area
-     - STATUS_EXTRACTED
+     - passed
    * - 23
      - The ground-current targets did not add up, and an 8 uA divider costs
        no-load margin.

@@ -232,7 +232,14 @@ A fourth, loads of 112 um2 (W 14, L 8) at the first cut's degeneration, gave
 8.7 mV with 3.9 us of settling after the falling step at ff_hot. The loads of
 78 um2 alone keep every other row and give 11.7 mV (16 mV in the first cut), so
 they stay. A 4x larger input pair gave no change, which confirms that the loads
-dominate. The rows stay pending with that figure.
+dominate.
+
+The settling fix on the extraction (next sections) lowered the degeneration to
+39 kOhm, which raised gm1 and brought the spread to 10 mV (one sigma, extracted,
+30 samples at each of three supplies). Every one of the 90 samples then lies in
+the band, so both mismatch rows are met, but with little room: the highest
+sample is 1.427 V against 1.428 V. The plan's budget of 6 mV is not reached, and
+a longer mismatch run would likely find samples outside the band.
 
 Line regulation
 ---------------

@@ -501,7 +501,7 @@ proc draw_ldo_ea {} {
     # Loads Md5/Md6, four fingers each
     set load_w 14
     set load_l 5.6
-    # Boost sinks Mx1/Mx2, four fingers each (the schematic folds them in 30)
+    # Boost sinks Mx1/Mx2, four fingers each
     set sink_w 60
     set sink_l 12
     # Tail Mt
