@@ -190,8 +190,8 @@ finding 20 shows that the loop needs the wide pass device at 20 mA and ss_hot.
    * - 14
      - VOUT moves 11 mV to 16 mV over the supply range.
      - medium
-     - The longer loads raise Md6's output resistance, 6 mV to 10 mV now. The
-       project row line holds it to 5 mV.
+     - The longer loads raise Md6's output resistance. The span is 6.8 mV to
+       13.9 mV on the extraction, against 5 mV in the project row line.
      - row line (line testbench at 0 and 20 mA); vout_min and vout_max at three
        supplies
      - missed (signoff/pending)
@@ -199,7 +199,7 @@ finding 20 shows that the loop needs the wide pass device at 20 mA and ss_hot.
      - Start-up waits 8 us while EAO charges 16 pF.
      - low
      - C_EAO stays at 16 pF, because every smaller C_EAO tried lost margin.
-       Start-up takes at most 13.9 us at ss_cold against 20 us.
+       Start-up takes at most 14.0 us (ss_cold, 20 mA) against 20 us.
      - startup_time
      - passed
    * - 16

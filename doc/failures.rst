@@ -246,15 +246,17 @@ Line regulation
 
 The line testbench sweeps VIN from 1.65 V to 1.95 V at 0 and 20 mA. The first
 cut's VOUT moved 11 mV to 16 mV over that range, the 78 um2 loads give 6 mV to
-10 mV (the longer channel raises Md6's output resistance), and loads of 112 um2
-gave 4.2 mV to 6.6 mV but failed the settling row as above. A self-biased
-cascode on the loads (lvt W 14, L 1, with 13 kOhm between the cascode gates and
-the loads' gates) removes Md6's source-drain swing and gave 2.4 mV to 5.9 mV,
-with the bias's NC level shift cut from 250 kOhm to 120 kOhm to make room.
-It still leaves Md3 only 40 mV to 60 mV of drain-source voltage at ss_cold and
-1.65 V, against the 0.1 V that the ea_headroom row asks, because the cascode's
-own drop comes out of the same 1.65 V stack. The row stays pending at the
-78 um2 figure.
+10 mV on the schematic (the longer channel raises Md6's output resistance), and
+loads of 112 um2 gave 4.2 mV to 6.6 mV but failed the settling row as above. On
+the extraction, with the drawn sinks' 12 uA, the span is 6.8 mV to 13.9 mV.
+
+A self-biased cascode on the loads (lvt W 14, L 1, with 13 kOhm between the
+cascode gates and the loads' gates) removes Md6's source-drain swing and gave
+2.4 mV to 5.9 mV, with the bias's NC level shift cut from 250 kOhm to 120 kOhm
+to make room. It still leaves Md3 only 40 mV to 60 mV of drain-source voltage at
+ss_cold and 1.65 V, against the 0.1 V that the ea_headroom row asks, because the
+cascode's own drop comes out of the same 1.65 V stack. The row stays pending at
+the 78 um2 loads' figure.
 
 The extraction missed the settling after the rising step
 -------------------------------------------------------
