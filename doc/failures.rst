@@ -259,7 +259,7 @@ cascode's own drop comes out of the same 1.65 V stack. The row stays pending at
 the 78 um2 loads' figure.
 
 The extraction missed the settling after the rising step
--------------------------------------------------------
+--------------------------------------------------------
 
 The first sign-off run of the drawn regulator took 3.13 us to settle after the
 rising step at ss_hot (2.90 us on the schematic). About 0.15 us of that comes
