@@ -13,67 +13,104 @@ pass device's threshold for the length of the transient at no quiescent cost
     +-----------+--------------+----------------+
     |           |              |                |
  ldo_bias    ldo_ea          ldo_drv         ldo_pass
- IBIAS->NB   VREFI, FB       EAO->Mb1        MP, gate PG, well NW
- NC replica  ->EAO           Mb2 diode, R_PG C1 VOUT->NW, R1 NW->VIN
- soft start  Cc from VOUT    EN holds PG     EN clamps NW
- VREF->VREFI into Md3        and EAO             |
-    |           ^                                 +---> VOUT (40 pF, load)
-    |           |      ldo_fb: VSNS -> FB (5:9)   |
+ IBIAS->NB   VREFI, FB       EAO->Mb1 3/1.5  MP 1.8 mm, gate PG, well NW
+ NC replica  ->EAO, 3 uA     Mb2 diode,      C1 7.2 pF VOUT->NW
+ soft start  tail, 2x12 uA   R_PG 51 kOhm    R1 NW->VIN
+ VREF->VREFI boost, Cc 2.3 p EN holds PG     EN clamps NW
+             into Md3,       and EAO             |
+    |        C_EAO 16 pF                          +---> VOUT (40 pF, load)
+    |           ^      ldo_fb: VSNS -> FB (5:9)   |
     +-----------+------------<--------------------+ VSNS (tied to VOUT)
 ```
 
+The whole regulator is drawn by one Magic script, layout/ldo.tcl, which builds
+every leaf from the kit's device generators and wires them in the top cell. It
+is 229 um x 139 um (31,823 um2), and it is DRC and LVS clean in Magic, KLayout
+and netgen through signoff.
+
+![Layout](doc/ldo_layout.png)
+
 ## Results
 
-Figures from the sign-off run of the schematic at this revision
-(`make signoff`, which writes build/signoff/ldo/spec/table.md), with estimated
-wire loads and no layout. Nothing here is signed off yet: `signoff run` ends in
-SIGNOFF OPEN, and signoff/pending lists what is missing.
+Figures from the sign-off run of the drawn regulator at the revision that last
+changed this table (`make signoff`, which writes build/signoff/ldo/spec/table.md).
+Every testbench runs the extraction of the whole top cell, except the stability
+testbench, which needs the loop broken at EAO and runs the leaves' schematics
+with the extracted wiring of the top cell's nets. Nothing here is signed off:
+`signoff run signoff/ldo.toml` ends in SIGNOFF OPEN, and signoff/pending lists
+what is missing. signoff/ldo_layout.toml (DRC, LVS and the function row on the
+extraction) ends in SIGNOFF PASS.
+
+| Row | Limit | Worst | Where | From | Status |
+|---|---|---|---|---|---|
+| Regulates after enable, typical corner | at most 2 % | 0.12 % | tt | extraction | met |
+| Regulates after enable, every corner | at most 2 % | 1.00 % | ss_cold | extraction | met |
+| Lowest VOUT, 0 to 20 mA | at least 1.372 V | 1.386 V | ss_cold, 1.65 V | extraction | met |
+| Highest VOUT, 0 to 20 mA | at most 1.428 V | 1.413 V | ff_hot, 1.95 V | extraction | met |
+| Lowest VOUT, mismatch (30 samples) | at least 1.372 V | 1.377 V | tt, 1.65 V | extraction | met |
+| Highest VOUT, mismatch (30 samples) | at most 1.428 V | 1.427 V | tt, 1.95 V | extraction | met |
+| Ground current, no load | at most 60 uA | 58.7 uA | tt | extraction | met |
+| Phase margin at 0, 100 uA, 20 mA | at least 45 deg | 46.1 deg | ss_cold, 0 A | leaf schematics, extracted wiring | met |
+| Peak deviation, rising step | at most 200 mV | 366 mV | ff_hot | extraction | missed |
+| Peak deviation, falling step | at most 200 mV | 512 mV | ff_hot | extraction | missed |
+| Settling to 1 %, rising step | at most 3 us | 2.91 us | ss_hot | extraction | met |
+| Settling to 1 %, falling step | at most 3 us | 2.64 us | ss_hot | extraction | met |
+| Source-well forward current, 105 C | at most 1 uA | 0.086 uA | ff_hot | extraction | met |
+| EN to VOUT within 1 % | at most 20 us | 14.0 us | ss_cold, 20 mA | extraction | met |
+| Highest VOUT during start-up | at most 1.50 V | 1.440 V | ff_hot, 0 A | extraction | met |
+| Model against transistors | at most 15 % | | | model | model not built |
+| Area | reported | 31,823 um2 | | layout | |
+
+The project adds rows of its own, all on the same run:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Regulates after enable, typical corner | at most 2 % | 0.23 % | tt | met |
-| Regulates after enable, every corner | at most 2 % | 1.18 % | ff_hot | met |
-| Lowest VOUT, 0 to 20 mA | at least 1.372 V | 1.386 V | ss_cold, 1.65 V | met |
-| Highest VOUT, 0 to 20 mA | at most 1.428 V | 1.418 V | ff_hot, 1.95 V | met |
-| Lowest VOUT, mismatch (30 samples) | at least 1.372 V | 1.356 V | tt, 1.65 V | missed |
-| Highest VOUT, mismatch (30 samples) | at most 1.428 V | 1.456 V | tt, 1.95 V | missed |
-| Ground current, no load | at most 60 uA | 53.4 uA | tt | met |
-| Phase margin at 0, 100 uA, 20 mA | at least 45 deg | 49.4 deg | ss_cold, 0 A | met |
-| Peak deviation, rising step | at most 200 mV | 327 mV | ff_hot | missed |
-| Peak deviation, falling step | at most 200 mV | 502 mV | ff_hot | missed |
-| Settling to 1 %, rising step | at most 3 us | 2.91 us | ss_hot | met |
-| Settling to 1 %, falling step | at most 3 us | 2.64 us | ss_hot | met |
-| Source-well forward current, 105 C | at most 1 uA | 0.072 uA | ff_hot | met |
-| EN to VOUT within 1 % | at most 20 us | 13.8 us | ss_cold, 20 mA | met |
-| Highest VOUT during start-up | at most 1.50 V | 1.438 V | ff_hot, 0 A | met |
-| Model against transistors | at most 15 % | | | model not built |
+| Amplifier's smallest drain-source voltage | at least 0.1 V | 0.142 V | ss_cold, 1.65 V | met |
+| EAO over Md4's saturation, no load | at least 0 V | 73 mV | ff_hot | met |
+| Phase margin at 1 mA | at least 45 deg | 55.0 deg | ff_cold | met |
+| VOUT span, VIN 1.65 V to 1.95 V | at most 5 mV | 13.9 mV | ss_hot, 20 mA | missed |
+| Phase of both return ratios at 100 Hz | at most 90 deg | 45 deg | ff_cold, 100 uA | met |
+| VOUT 25 us after EN falls | at most 50 mV | 38 mV | ff_hot, 0 A | met |
+| VIN current while EN is low | at most 2 uA | 1.47 uA | ff_hot | met |
+| Source-well current as EN falls, 105 C | at most 1 uA | 0.0001 uA | ss_hot, 20 mA | met |
+
+The mismatch rows are met with little room. The spread is 10 mV (one sigma at
+VOUT), against the 6 mV that the accuracy budget allows, so a longer mismatch
+run would likely find samples outside the band. The stretch figures (120 mV
+deviation, 20 uA ground current) are missed.
 
 ![Load step at tt](doc/step_tt.png)
 ![Start-up at tt](doc/startup_tt.png)
 
-The two plots are made by `make plots` (scripts/plots.tcl, which runs the step
-and start-up testbenches at tt on the schematic and needs gnuplot).
+The plots are made by `make plots` (scripts/plots.tcl runs the step and start-up
+testbenches at tt on the extraction and needs gnuplot, Debian gnuplot-nox, and
+scripts/layout_png.tcl draws the layout with Magic and ImageMagick, Debian
+imagemagick).
 
 The phase margin is the lower of the return ratios at two breaks, at VSNS and at
 EAO (which both the divider path and the Cc path cross). doc/stability.rst has
-the loop's hand calculation, and doc/failures.rst the reasons and the recorded
-attempts for the rows that are missed.
+the loop's hand calculations, doc/failures.rst the reasons and the recorded
+attempts for the rows that are missed, doc/crossings.rst the runs at the corner
+crossings, and doc/design_review.rst every review finding with its run.
 
 ## Running it
 
 The machine needs the SKY130 PDK under `$PDK_ROOT` (sky130A), xschem, ngspice 45,
-Tcl 8.6 and make, and the sign-off command `signoff`, which the project needs for
-every figure above and does not contain. Only a run whose last line reads
-SIGNOFF PASS is signed off.
+Magic 8.3, Tcl 8.6 and make, and the sign-off command `signoff`, which the
+project needs for every figure above and does not contain. Only a run whose last
+line reads SIGNOFF PASS is signed off.
 
 ```
-make function    # netlists the leaf cells, then runs the whole regulator's function testbench at tt
+make function    # netlists the leaf cells, draws the layout, then runs the function testbench at tt on the extraction
 make test        # netlists the leaf cells, then runs the Tcl test suites
 ```
 
-`make signoff` runs the whole sign-off (five corners, mismatch and the planted
-faults, under two minutes on 8 cores). `.ci/run` installs the Debian packages it
-uses, then netlists, tests and signs off every configuration in signoff/.
+`make layout` runs layout/ldo.tcl in batch Magic and writes build/layout/ldo.gds.
+`make signoff` runs the whole sign-off of signoff/ldo.toml (five corners,
+mismatch and the planted faults, on the extraction, about 13 minutes on 8
+cores). `make crossings` runs the corner crossings once, outside CI. `.ci/run`
+installs the Debian packages it uses, then netlists, draws, tests and signs off
+every configuration in signoff/.
 
 ## Ports
 
@@ -96,9 +133,10 @@ keeps flowing).
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics (ldo_fb.sch is generated by ldo_fb.tcl beside it) |
-| spice/ | top cell ldo.spice and the schematic's wire-load estimates |
+| spice/ | top cell ldo.spice, and the extracted wiring of the loop's nets for the stability testbench |
+| layout/ | ldo.tcl, the Magic script that draws every leaf and the top cell |
 | bench/ | ngspice testbenches |
-| scripts/ | Tcl waveform measurements used by the testbenches |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| scripts/ | Tcl waveform measurements used by the testbenches, and the plot scripts |
+| signoff/ | sign-off configurations (ldo.toml for every row, ldo_layout.toml for DRC and LVS), the locked limits, the pending list, and the crossings configuration under crossings/ |
 | tests/ | tcltest suites, test cases and planted faults |
-| doc/ | design review, stability notes and design failures |
+| doc/ | design review, stability notes, design failures, crossings and the plots |
