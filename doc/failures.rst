@@ -192,8 +192,7 @@ Three more runs, outside the three attempts and without a hand calculation of
 their own, are recorded because they closed directions. A first probe doubled Cc
 (4.6 pF) with R_PG at 29 kOhm and the divider at 8 uA, and kept 3 deg to 30 deg
 of margin from 100 uA to 5 mA for little gain in deviation (310 mV and 491 mV
-at ff_hot). A resistor in series
-with C_EAO (10 kOhm, a zero near 2 MHz) made
+at ff_hot). A resistor in series with C_EAO (10 kOhm, a zero near 2 MHz) made
 the Cc path a derivative path and left no margin from 100 uA to 5 mA. A bounded
 sweep of attempt 2's neighbourhood (C_EAO 11.6 pF to 18.5 pF, R_PG 23 kOhm and
 35 kOhm, Mb1 3 um and 6 um wide, twelve points at ss_cold, ff_cold, ff_hot and
