@@ -1,4 +1,4 @@
-# Runs the step and start-up testbenches at tt and plots VOUT into doc/ (gnuplot PNG)
+# Runs the step and start-up testbenches at tt and plots them into doc/ (gnuplot PNG)
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root

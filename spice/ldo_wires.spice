@@ -1,7 +1,7 @@
 * Wiring of the top cell's loop nets, for the stability testbench, which runs on
-* the leaves' schematics. Each value is the net's total capacitance in the
-* extraction of build/layout/ldo.gds (signoff extract signoff/ldo_layout.toml ldo),
-* less what the schematic already holds.
+* the leaves' schematics. Each value is the net's total wiring capacitance in
+* the extraction of build/layout/ldo.gds (signoff extract signoff/ldo_layout.toml
+* ldo), which holds no device capacitance, so none of it is counted twice.
 
 * EAO: mostly C_EAO's top plate over its VSS bottom plates
 cw_eao xdut.eao 0 790f
