@@ -6,7 +6,7 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM_HOME ?= $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 
-.PHONY: all netlist layout function test signoff check-tools plots crossings clean
+.PHONY: all netlist layout lef function test signoff check-tools plots crossings clean
 
 all: netlist layout
 
@@ -41,9 +41,13 @@ build/ldo_full.spice: build/ldo_leaves.spice spice/ldo.spice
 
 layout: build/layout/ldo.gds
 
+# The layout script writes the LEF right after the GDS
+lef: build/layout/ldo.gds
+	@test -s build/lef/ldo.lef || { echo "error: build/lef/ldo.lef was not written (see build/layout/magic.log)"; exit 1; }
+
 build/layout/ldo.gds: layout/ldo.tcl | check-tools
 	@mkdir -p build/layout
-	@rm -f $@
+	@rm -f $@ build/lef/ldo.lef
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ldo.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/magic.log; echo "error: $@ was not written"; exit 1; }
 

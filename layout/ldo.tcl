@@ -1682,6 +1682,19 @@ proc draw_ldo {} {
     select top cell
     file mkdir build/layout
     gds write build/layout/ldo.gds
+
+    # LEF view
+    foreach {name class use} {
+        VIN inout power  VSS inout ground  VOUT output power  VSNS input signal
+        VREF input signal  IBIAS input signal  EN input signal
+    } {
+        port $name class $class
+        port $name use $use
+    }
+    # With -pinonly the pins are the labelled port boxes alone, and the rest
+    # of each net goes into OBS, so a router lands only on the edge strips.
+    file mkdir build/lef
+    lef write build/lef/ldo.lef -pinonly
 }
 
 draw_ldo_bias
