@@ -6,7 +6,7 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM_HOME ?= $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 
-.PHONY: all netlist layout lef function test signoff check-tools plots crossings clean
+.PHONY: all netlist layout lef function test model-test model-params signoff check-tools plots crossings clean
 
 all: netlist layout
 
@@ -57,8 +57,20 @@ xschem/ldo_fb.sch: xschem/ldo_fb.tcl
 function: netlist layout
 	signoff sim signoff/ldo.toml function --corner tt
 
-test: netlist
+test: netlist model-test
 	tclsh tests/all.tcl
+
+# The model's self-checking testbench in Icarus
+model-test:
+	@mkdir -p build/model
+	iverilog -g2012 -o build/model/ldo_tb.vvp model/ldo.sv model/ldo_tb.sv
+	vvp -n build/model/ldo_tb.vvp
+
+# Model parameters at tt from the model bench's block runs on the extraction
+model-params: netlist layout
+	signoff sim signoff/ldo.toml model --corner tt
+	@mkdir -p build/model
+	cp build/signoff/ldo.sim.model/spec/model/tt/ldo_params.svh build/model/ldo_params_tt.svh
 
 signoff: netlist layout
 	signoff run signoff/ldo.toml

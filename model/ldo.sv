@@ -1,0 +1,232 @@
+// Real-number model of the obeldo regulator for chip-level simulation.
+// The error amplifier is a leaky PI stage: it integrates VSNS against the
+// set point and takes a proportional kick from VOUT through Cc. EAO sets the
+// pass device's gate drive through the driver's DC curve and PG pole, the pass
+// current follows the device's own curve scaled by the well's bias, and the
+// 40 pF on VOUT integrates pass current minus load. Every parameter comes from
+// block runs of the transistors at one corner (model/params.tcl).
+
+`timescale 1ns / 1ps
+
+module ldo #(
+    // operating points at three loads: pass current, EAO, VSG = VIN - PG, VOUT
+    parameter real IP1 = 116e-6,  parameter real IP2 = 1.016e-3, parameter real IP3 = 20.016e-3,
+    parameter real EAO1 = 0.791,  parameter real EAO2 = 0.815,   parameter real EAO3 = 0.881,
+    parameter real VSG1 = 0.674,  parameter real VSG2 = 0.813,   parameter real VSG3 = 1.082,
+    parameter real VOUT1 = 1.401, parameter real VIN0 = 1.8,     parameter real VREF0 = 0.9,
+
+    // driver: dVSG/dEAO, the PG pole (Hz) and PG's share of a fast VOUT change
+    parameter real DRV1 = 5.55, parameter real DRV2 = 5.83, parameter real DRV3 = 2.68,
+    parameter real FPG1 = 1.8e6, parameter real FPG2 = 1.6e6, parameter real FPG3 = 3.6e6,
+    parameter real KGD1 = 0.46, parameter real KGD2 = 0.40, parameter real KGD3 = 0.28,
+
+    // pass device: gm, gds, dI/dVIN at fixed EAO, and gmb (S)
+    parameter real GM1 = 1.76e-3,   parameter real GM2 = 15.5e-3,  parameter real GM3 = 0.126,
+    parameter real GDS1 = 0.10e-3,  parameter real GDS2 = 0.85e-3, parameter real GDS3 = 11.4e-3,
+    parameter real GIN1 = 0.157e-3, parameter real GIN2 = 1.44e-3, parameter real GIN3 = 15.0e-3,
+    parameter real GMB1 = 0.48e-3,  parameter real GMB2 = 3.8e-3,  parameter real GMB3 = 25.5e-3,
+
+    // amplifier: DC gain VSNS to EAO, VIN term referred to VSNS (V/V),
+    // integral gain (1/s), Cc path gain and its pole (Hz)
+    parameter real A01 = 37.4, parameter real A02 = 34.8, parameter real A03 = 27.3,
+    parameter real CIN1 = 0.027, parameter real CIN2 = 0.027, parameter real CIN3 = 0.031,
+    parameter real KI = 4.35e5, parameter real KP = 0.1416, parameter real FCC = 4.3e6,
+
+    // output node (F), divider from VSNS (Ohm)
+    parameter real CNODE = 42.2e-12, parameter real RDIV = 86.6e3,
+
+    // well: share of a VOUT and of a VIN step seen on NW, and its time constant (s)
+    parameter real AW = 0.8, parameter real AI = 0.1, parameter real TAUW = 2e-6,
+
+    // soft start (s), ground current at the three loads and while off (A)
+    parameter real TAUSS = 2.2e-6,
+    parameter real IQ1 = 44e-6, parameter real IQ2 = 46e-6, parameter real IQ3 = 55e-6,
+    parameter real IOFF = 1e-9,
+
+    // time step (ns)
+    parameter real DT = 0.2
+) (
+    input  real  VIN,
+    input  real  VSS,
+    output real  VOUT,
+    input  real  VSNS,
+    input  real  VREF,
+    input  real  IBIAS,
+    input  logic EN,
+    // load current out of VOUT, and current drawn from VIN
+    input  real  ILOAD,
+    output real  IVIN
+);
+
+    localparam real PI = 3.14159265358979;
+    localparam real STEP = DT * 1e-9;
+
+    // model state: EAO, gate drive, VOUT seen by Cc, NW - VIN, internal reference
+    real eao, vsg, vout_cc, vbs, vref_int, vout;
+    real vin_last, vout_last;
+    real i_pass, i_ground;
+    bit  started;
+
+    // log-load breakpoints, and the segment and fraction of the present load
+    real ln1, ln2, ln3;
+    int  segment;
+    real fraction;
+
+    task automatic locate(input real i);
+        real x;
+        x = $ln((i > 1e-12) ? i : 1e-12);
+        if (x <= ln1) begin
+            segment = 1;
+            fraction = 0.0;
+        end else if (x >= ln3) begin
+            segment = 2;
+            fraction = 1.0;
+        end else if (x <= ln2) begin
+            segment = 1;
+            fraction = (x - ln1) / (ln2 - ln1);
+        end else begin
+            segment = 2;
+            fraction = (x - ln2) / (ln3 - ln2);
+        end
+    endtask
+
+    // a parameter at the located load, linear in log load, held at the ends
+    function automatic real at_load(input real y1, input real y2, input real y3);
+        return (segment == 1) ? y1 + (y2 - y1) * fraction : y2 + (y3 - y2) * fraction;
+    endfunction
+
+    // Cubic Hermite segment through (x0, y0, slope m0) and (x1, y1, m1)
+    function automatic real hermite(input real x, input real x0, input real x1,
+                                    input real y0, input real y1, input real m0, input real m1);
+        real h, t, t2, t3;
+        h = x1 - x0;
+        t = (x - x0) / h;
+        t2 = t * t;
+        t3 = t2 * t;
+        return (2*t3 - 3*t2 + 1) * y0 + (t3 - 2*t2 + t) * h * m0
+             + (-2*t3 + 3*t2) * y1 + (t3 - t2) * h * m1;
+    endfunction
+
+    // Driver's DC curve: VSG against EAO
+    function automatic real drive(input real e);
+        if (e <= EAO1) return VSG1 + DRV1 * (e - EAO1);
+        if (e <= EAO2) return hermite(e, EAO1, EAO2, VSG1, VSG2, DRV1, DRV2);
+        if (e <= EAO3) return hermite(e, EAO2, EAO3, VSG2, VSG3, DRV2, DRV3);
+        return VSG3 + DRV3 * (e - EAO3);
+    endfunction
+
+    // Pass device's DC curve: ln(I) against VSG, exponential below the first
+    // point and square law above the last
+    function automatic real pass_current(input real v);
+        real overdrive;
+        if (v <= VSG1) return IP1 * $exp(GM1 / IP1 * (v - VSG1));
+        if (v <= VSG2) return $exp(hermite(v, VSG1, VSG2, ln1, ln2, GM1 / IP1, GM2 / IP2));
+        if (v <= VSG3) return $exp(hermite(v, VSG2, VSG3, ln2, ln3, GM2 / IP2, GM3 / IP3));
+        overdrive = 2 * IP3 / GM3 + (v - VSG3);
+        return GM3 * GM3 / (4 * IP3) * overdrive * overdrive;
+    endfunction
+
+    function automatic bit unknown(input real x);
+        return x != x;
+    endfunction
+
+    initial begin
+        ln1 = $ln(IP1);
+        ln2 = $ln(IP2);
+        ln3 = $ln(IP3);
+        started = 0;
+        vout = 0.0;
+        VOUT = 0.0;
+        IVIN = 0.0;
+    end
+
+    always #(DT) begin : step
+        real vin, vsns, dcc, a0, i_now, gm_now, eta, drive_in, dvout, dvin, gate_drive, g_fast, load;
+        vin = VIN - VSS;
+        vsns = VSNS - VSS;
+        g_fast = 0.0;
+
+        if ($isunknown(EN) || unknown(VIN) || unknown(VSNS) || unknown(VREF) || unknown(ILOAD)) begin
+            // an unknown input gives an unknown output
+            vout = 0.0 / 0.0;
+            i_pass = 0.0 / 0.0;
+            i_ground = 0.0 / 0.0;
+        end else if (EN !== 1'b1 || IBIAS < 0.5e-6) begin
+            // off: gate held at VIN, EAO held low, well clamped to VIN
+            eao = 0.0;
+            vsg = 0.0;
+            vbs = 0.0;
+            vref_int = 0.0;
+            vout_cc = vout;
+            i_pass = 0.0;
+            i_ground = IOFF;
+            started = 1;
+        end else begin
+            if (!started) begin
+                // enabled from time zero: start at the light-load operating point
+                eao = EAO1;
+                vsg = VSG1;
+                vbs = 0.0;
+                vref_int = VREF;
+                vout = VOUT1 * VREF / VREF0;
+                vout_cc = vout;
+                vin_last = vin;
+                vout_last = vout;
+                started = 1;
+            end
+            dvin = vin - vin_last;
+            dvout = vout - vout_last;
+            locate(pass_current(vsg));
+
+            // soft start of the reference
+            vref_int += (VREF - vref_int) * STEP / TAUSS;
+
+            // PI amplifier: leak towards its VIN-dependent rest point, integral
+            // of the sense error, proportional kick through Cc
+            a0 = at_load(A01, A02, A03);
+            dcc = (vout - vout_cc) * (1.0 - $exp(-2 * PI * FCC * STEP));
+            vout_cc += dcc;
+            eao += -KI * (vsns - VOUT1 * vref_int / VREF0) * STEP
+                   - KP * dcc
+                   - (eao - EAO1 - a0 * at_load(CIN1, CIN2, CIN3) * (vin - VIN0)) * STEP * KI / a0;
+            if (eao < 0.0) eao = 0.0;
+            if (eao > vin) eao = vin;
+
+            // driver: DC curve, its supply term, the PG pole, and MP's gate
+            // capacitance pulling PG along with VOUT
+            drive_in = (at_load(GIN1, GIN2, GIN3) - at_load(GDS1, GDS2, GDS3)) / at_load(GM1, GM2, GM3);
+            gate_drive = drive(eao) + drive_in * (vin - VIN0);
+            if (gate_drive < 0.0) gate_drive = 0.0;
+            if (gate_drive > vin) gate_drive = vin;
+            vsg += (gate_drive - vsg) * (1.0 - $exp(-2 * PI * at_load(FPG1, FPG2, FPG3) * STEP))
+                 - at_load(KGD1, KGD2, KGD3) * dvout;
+
+            // well: coupled from VOUT through C1 and from VIN, restored through R1
+            vbs += AW * dvout + (AI - 1.0) * dvin - vbs * STEP / TAUW;
+
+            // pass current: DC curve, well bias and output conductance
+            i_now = pass_current(vsg);
+            gm_now = (pass_current(vsg + 1e-3) - i_now) / 1e-3;
+            locate(i_now);
+            eta = at_load(GMB1 / IP1, GMB2 / IP2, GMB3 / IP3);
+            i_pass = i_now * $exp(-eta * vbs)
+                   + at_load(GDS1, GDS2, GDS3) * ((vin - vout) - (VIN0 - VOUT1));
+            if (i_pass < 0.0) i_pass = 0.0;
+            i_ground = at_load(IQ1, IQ2, IQ3);
+
+            // conductance that answers VOUT within one step, through the
+            // output conductance, the well and PG, taken implicitly below
+            g_fast = at_load(GDS1, GDS2, GDS3) + eta * i_now * AW + gm_now * at_load(KGD1, KGD2, KGD3);
+        end
+
+        // output node; the divider's current is taken from VOUT because VSNS
+        // is tied to VOUT at the load
+        vin_last = vin;
+        vout_last = vout;
+        load = ILOAD + vsns / RDIV;
+        if (!unknown(vout)) vout += (i_pass - load) * STEP / (CNODE + g_fast * STEP);
+        VOUT = vout + VSS;
+        IVIN = i_pass + i_ground;
+    end
+
+endmodule
