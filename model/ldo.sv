@@ -141,7 +141,7 @@ module ldo #(
     end
 
     always #(DT) begin : step
-        real vin, vsns, dcc, a0, i_now, gm_now, eta, drive_in, dvout, dvin, gate_drive, g_fast, load;
+        real vin, vsns, dcc, a0, i_now, gm_now, eta, lambda, modulation, drive_in, dvout, dvin, gate_drive, g_fast, load;
         vin = VIN - VSS;
         vsns = VSNS - VSS;
         g_fast = 0.0;
@@ -204,19 +204,22 @@ module ldo #(
             // well: coupled from VOUT through C1 and from VIN, restored through R1
             vbs += AW * dvout + (AI - 1.0) * dvin - vbs * STEP / TAUW;
 
-            // pass current: DC curve, well bias and output conductance
+            // pass current: DC curve, well bias, and channel-length modulation
+            // as a share of the current, which holds better than a fixed gds
+            // when the drain-source voltage collapses during an overshoot
             i_now = pass_current(vsg);
             gm_now = (pass_current(vsg + 1e-3) - i_now) / 1e-3;
             locate(i_now);
             eta = at_load(GMB1 / IP1, GMB2 / IP2, GMB3 / IP3);
-            i_pass = i_now * $exp(-eta * vbs)
-                   + at_load(GDS1, GDS2, GDS3) * ((vin - vout) - (VIN0 - VOUT1));
-            if (i_pass < 0.0) i_pass = 0.0;
+            lambda = at_load(GDS1 / IP1, GDS2 / IP2, GDS3 / IP3);
+            modulation = 1.0 + lambda * ((vin - vout) - (VIN0 - VOUT1));
+            if (modulation < 0.0 || vin <= vout) modulation = 0.0;
+            i_pass = i_now * $exp(-eta * vbs) * modulation;
             i_ground = at_load(IQ1, IQ2, IQ3);
 
             // conductance that answers VOUT within one step, through the
             // output conductance, the well and PG, taken implicitly below
-            g_fast = at_load(GDS1, GDS2, GDS3) + eta * i_now * AW + gm_now * at_load(KGD1, KGD2, KGD3);
+            g_fast = i_pass * (lambda + eta * AW) + gm_now * at_load(KGD1, KGD2, KGD3);
         end
 
         // output node; the divider's current is taken from VOUT because VSNS
