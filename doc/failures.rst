@@ -286,3 +286,35 @@ to fit under C_EAO, and the wider fingers carry 12 uA instead of 10 uA from the
 same NB. Narrower or longer fingers shifted the amplifier's rows and broke its
 spacing to Cc and the top cell's wiring, so the schematic follows the drawing
 and the 4 uA is booked in the ground current.
+
+The step testbench counted the wiring twice
+-------------------------------------------
+
+When the settling fix above went in, bench/step.spice got back the include of
+spice/ldo_wires.spice, which holds the extracted wiring capacitance of EAO, PG,
+NW and FB for the stability testbench on the leaves' schematics. On the
+extraction that wiring is already in the netlist, so every step figure of that
+sign-off run carried it twice (790 fF more on EAO, 220 fF on PG, 690 fF on NW).
+The model bench found it, because its own transistor step, on the same
+extraction without the include, gave 244 mV and 347 mV at tt where the step row
+read 268 mV and 362 mV.
+
+Fix: the include is gone from bench/step.spice, and the wiring file is named in
+the stability testbench alone. At tt the step now reads 244 mV, 347 mV, 2.07 us
+and 2.05 us (`signoff sim signoff/ldo.toml step --corner tt`).
+
+The first model missed the overshoot at ff_hot
+----------------------------------------------
+
+The model's first version took the pass device's output conductance as a fixed
+gds at each load, added to the current. At ff_hot its overshoot was 394 mV
+against the transistors' 506 mV (22 % apart) and its undershoot 381 mV against
+339 mV. Reading the transistors' PG, NW and VOUT through the falling ramp gave
+MP's current point by point (load plus divider plus C dV/dt). The fixed gds,
+taken across the 0.3 V by which the drain-source voltage collapses near the end
+of the ramp, cut the model's current to 1.5 mA where MP still gave 2.1 mA, so
+the model's MP shut off too early.
+
+Fix: the output conductance scales with the current (gds/I at each load, a
+channel-length modulation), which gives 2.1 mA at the same point. The model's
+peak error is 7 % at ff_hot and 2 % at tt on the same transistor runs.
