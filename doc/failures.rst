@@ -295,13 +295,13 @@ spice/ldo_wires.spice, which holds the extracted wiring capacitance of EAO, PG,
 NW and FB for the stability testbench on the leaves' schematics. On the
 extraction that wiring is already in the netlist, so every step figure of that
 sign-off run carried it twice (790 fF more on EAO, 220 fF on PG, 690 fF on NW).
-The model bench found it, because its own transistor step, on the same
-extraction without the include, gave 244 mV and 347 mV at tt where the step row
-read 268 mV and 362 mV.
+We found it while the model bench's transistor step was written from the same
+deck. Without the include the step at tt gives 244 mV and 347 mV where the
+sign-off run had read 268 mV and 362 mV.
 
-Fix: the include is gone from bench/step.spice, and the wiring file is named in
-the stability testbench alone. At tt the step now reads 244 mV, 347 mV, 2.07 us
-and 2.05 us (`signoff sim signoff/ldo.toml step --corner tt`).
+Fix: the include is gone from bench/step.spice, so the wiring file serves the
+stability testbench alone. At tt the step now reads 244 mV, 347 mV, 2.07 us and
+2.05 us (`signoff sim signoff/ldo.toml step --corner tt`).
 
 The first model missed the overshoot at ff_hot
 ----------------------------------------------
