@@ -6,7 +6,7 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM_HOME ?= $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 
-.PHONY: all netlist layout lef function test model-test model-params signoff check-tools plots crossings clean
+.PHONY: all netlist layout lef function test model-test model-params model-line model-load model-psrr model-sweeps signoff check-tools plots crossings clean
 
 all: netlist layout
 
@@ -71,6 +71,16 @@ model-params: netlist layout
 	signoff sim signoff/ldo.toml model --corner tt
 	@mkdir -p build/model
 	cp build/signoff/ldo.sim.model/spec/model/tt/ldo_params.svh build/model/ldo_params_tt.svh
+
+# Line, load and PSRR sweeps of the model at tt, run outside CI on the
+# parameters from make model-params. Plots go to doc/ and numbers to build/model/.
+# Each sweep runs two simulations at a time, so model-sweeps runs them in
+# turn, even under make -j.
+model-line model-load model-psrr: model-%:
+	tclsh scripts/model_sweeps.tcl $*
+
+model-sweeps:
+	@for sweep in line load psrr; do tclsh scripts/model_sweeps.tcl $$sweep || exit 1; done
 
 signoff: netlist layout
 	signoff run signoff/ldo.toml

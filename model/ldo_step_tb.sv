@@ -27,7 +27,7 @@ module ldo_step_tb;
     always #0.2 begin
         iload = ramp($realtime * 1e-9);
         load = iload * ((vout > 0.3) ? 1.0 : (vout > 0.0) ? vout / 0.3 : 0.0);
-        vin = vdd - 0.5 * (ivin + 1e-6);
+        vin = vdd - 0.5 * ivin;
     end
 
     always #2 begin

@@ -1,0 +1,182 @@
+obeldo datasheet
+================
+
+obeldo is a capacitor-less low-dropout regulator hard block for SKY130 SoCs. It
+holds a 1.40 V digital rail from a 1.65 V to 1.95 V input at 0 to 20 mA, with the
+load domain's 40 pF of MIM as the only output capacitance, from -40 C to 105 C.
+The pass PMOS MP sits in its own n-well NW. A 7.2 pF MIM capacitor C1 couples NW
+to VOUT and a res_high_po resistor R1 ties it back to VIN, so an undershoot pulls
+NW down with VOUT and lowers MP's threshold for the length of the transient, at
+no quiescent cost (passive bulk modulation). At tt this assist alone keeps the
+undershoot at 244 mV, where the same circuit with C1 returned to VSS falls by
+437 mV.
+
+Block diagram
+-------------
+
+::
+
+             VIN (1.65 V to 1.95 V)
+    +-----------+--------------+----------------+
+    |           |              |                |
+ ldo_bias    ldo_ea          ldo_drv         ldo_pass
+ IBIAS->NB   VREFI, FB       EAO->Mb1 3/1.5  MP 1.8 mm, gate PG, well NW
+ NC replica  ->EAO, 3 uA     Mb2 diode,      C1 7.2 pF VOUT->NW
+ soft start  tail, 2x12 uA   R_PG 51 kOhm    R1 NW->VIN
+ VREF->VREFI boost, Cc 2.3 p EN holds PG     EN clamps NW
+             into Md3,       and EAO             |
+    |        C_EAO 16 pF                          +---> VOUT (40 pF, load)
+    |           ^      ldo_fb: VSNS -> FB (5:9)   |
+    +-----------+------------<--------------------+ VSNS (tied to VOUT)
+
+The error amplifier is a pseudo-telescopic stage with an NMOS input pair. Its
+compensation capacitor Cc returns from VOUT through the cascode Md3, so the
+amplifier is an integrator (C_EAO) with a proportional path Cc/C_EAO from VOUT.
+An NMOS common-source stage Mb1 drives the diode Mb2 and R_PG, which set the
+pass gate PG anywhere from near VIN to near ground.
+
+Ports
+-----
+
+=====  ==========  =========================  ====================================================
+Port   Direction   Range                      Function
+=====  ==========  =========================  ====================================================
+VIN    supply      1.65 V to 1.95 V           input rail, through the package's 0.5 Ohm
+VSS    ground      0 V                        ground and the only substrate tie
+VOUT   output      1.40 V, 0 to 20 mA         regulated output, MP's drain
+VSNS   input       equal to VOUT              top of the feedback divider, tie it to VOUT at the load
+VREF   input       0.90 V through 10 kOhm     reference, reaches gates and the soft-start capacitor only
+IBIAS  input       1 uA into the pin          bias current
+EN     input       0 V or VIN                 enable, active high, static
+=====  ==========  =========================  ====================================================
+
+Left open, VSNS lets VOUT rise towards VIN. While EN is low the block holds PG and
+NW at VIN and EAO at VSS, and draws only leakage and the bias current.
+
+Operating conditions
+--------------------
+
+=============================  =========================================
+Condition                      Value
+=============================  =========================================
+Input                          1.65 V to 1.95 V at the package, 0.5 Ohm
+Load                           0 to 20 mA, steps with 1 us edges
+Output capacitance             40 pF of cap_mim_m3_1 in the load domain
+Temperature                    -40 C to 105 C
+Corners signed off             tt (1.80 V, 27 C), ss_cold and ss_hot (1.65 V, -40 C and 105 C, res high, cap low), ff_hot and ff_cold (1.95 V, 105 C and -40 C, res low, cap high)
+=============================  =========================================
+
+Figures
+-------
+
+Every figure comes from the sign-off run `signoff run signoff/ldo.toml` at
+commit ccaae33 (build/signoff/ldo/spec/table.md), except where the table says
+otherwise. "Extraction" means the Magic extraction of the whole drawn top cell,
+with its wiring. The stability testbench needs the loop broken at EAO, so it runs
+the leaves' schematics with the top cell's extracted wiring on the loop nets.
+
+=================================================  ==============  =============  ===================  =========  ===============================  ========
+Figure                                             Limit           Worst          Where                Margin     Source                           Status
+=================================================  ==============  =============  ===================  =========  ===============================  ========
+Regulates after enable, typical corner             at most 2 %     0.12 %         tt                   1.88 %     extraction                       met
+Regulates after enable, every corner               at most 2 %     1.00 %         ss_cold              1.00 %     extraction                       met
+Lowest VOUT, 0 to 20 mA                            at least 1.372  1.386 V        ss_cold, 1.65 V      14 mV      extraction                       met
+Highest VOUT, 0 to 20 mA                           at most 1.428   1.413 V        ff_hot, 1.95 V       15 mV      extraction                       met
+Lowest VOUT, mismatch (30 samples)                 at least 1.372  1.377 V        tt, 1.65 V           5 mV       extraction                       met
+Highest VOUT, mismatch (30 samples)                at most 1.428   1.427 V        tt, 1.95 V           1 mV       extraction                       met
+Ground current, no load                            at most 60 uA   58.7 uA        tt                   1.3 uA     extraction                       met
+Phase margin at 0, 100 uA and 20 mA                at least 45     46.1 deg       ss_cold, 0 A         1.1 deg    leaf schematics, extracted wiring  met
+Peak deviation, rising step                        at most 200 mV  339 mV         ff_hot               -139 mV    extraction                       missed
+Peak deviation, falling step                       at most 200 mV  506 mV         ff_hot               -306 mV    extraction                       missed
+Settling to 1 %, rising step                       at most 3 us    2.87 us        ss_hot               0.13 us    extraction                       met
+Settling to 1 %, falling step                      at most 3 us    3.83 us        ff_hot               -0.83 us   extraction                       missed
+Source-well forward current, either step, 105 C    at most 1 uA    0.078 uA       ff_hot               0.92 uA    extraction (replica junction)    met
+EN to VOUT within 1 %, 0 and 20 mA                 at most 20 us   14.0 us        ss_cold, 20 mA       6.0 us     extraction                       met
+Highest VOUT during start-up                       at most 1.50 V  1.440 V        ff_hot, 0 A          60 mV      extraction                       met
+Model against transistors, peak deviation          at most 15 %    8.9 %          ss_cold              6.1 %      model and extraction             met
+Peak deviation (stretch)                           at most 120 mV  506 mV         ff_hot               -386 mV    extraction                       missed
+Ground current (stretch)                           at most 20 uA   58.7 uA        tt                   -38.7 uA   extraction                       missed
+Area                                               reported        31,823 um2     228.6 x 139.2 um                layout                           reported
+=================================================  ==============  =============  ===================  =========  ===============================  ========
+
+The project adds rows of its own, judged in the same run.
+
+=================================================  ==============  =============  ===================  =========  ===============================  ========
+Figure                                             Limit           Worst          Where                Margin     Source                           Status
+=================================================  ==============  =============  ===================  =========  ===============================  ========
+Bulk-assist gain at 20 mA (AW x gmb)               at least 10 mS  16.9 mS        ss_hot               6.9 mS     model parameters from extraction  met
+Amplifier's smallest drain-source voltage          at least 0.1 V  0.142 V        ss_cold, 1.65 V      42 mV      extraction                       met
+EAO over Md4's saturation, no load                 at least 0 V    73 mV          ff_hot               73 mV      extraction                       met
+Phase margin at 1 mA                               at least 45     55.0 deg       ff_cold              10 deg     leaf schematics, extracted wiring  met
+VOUT span, VIN 1.65 V to 1.95 V, 0 and 20 mA       at most 5 mV    13.9 mV        ss_hot, 20 mA        -8.9 mV    extraction                       missed
+Phase of both return ratios at 100 Hz              at most 90      45 deg         ff_cold, 100 uA      45 deg     leaf schematics, extracted wiring  met
+VOUT 25 us after EN falls                          at most 50 mV   38 mV          ff_hot, 0 A          12 mV      extraction                       met
+VIN current while EN is low, bias included         at most 2 uA    1.47 uA        ff_hot               0.53 uA    extraction                       met
+Source-well current as EN falls, 105 C             at most 1 uA    0.0001 uA      ss_hot, 20 mA        1 uA       extraction (replica junction)    met
+=================================================  ==============  =============  ===================  =========  ===============================  ========
+
+Main curves
+-----------
+
+The load step and the start-up at tt on the extraction, with EAO, PG and NW
+under VOUT (`make plots`). In the step NW follows VOUT down by about 0.2 V at
+the rising edge, which is the bulk assist at work, and rises above VIN after the
+falling edge.
+
+.. image:: step_tt.png
+
+.. image:: startup_tt.png
+
+Line regulation, load regulation and PSRR come from the real-number model at tt
+(`make model-sweeps`, doc/model_sweeps.rst has the tables, the commands and the
+comparison of one point each with the transistors).
+
+.. image:: model_line.png
+
+.. image:: model_load.png
+
+.. image:: model_psrr.png
+
+The layout, drawn by layout/ldo.tcl (`make layout`, `make plots` for the
+picture).
+
+.. image:: ldo_layout.png
+
+Unmet rows
+----------
+
+The peak deviations are missed at every corner, worst at ff_hot (339 mV and
+506 mV against 200 mV). The loop's crossover is set by the 100 uA point, where
+MP in weak inversion gives the second stage little gain, and each faster loop
+that we tried lost its phase margin there (doc/failures.rst and
+doc/stability.rst record three attempts on the revised loop and four on the first
+cut). The settling after the falling step is missed at ff_hot by 0.83 us. VOUT
+dips 0.2 mV outside the 1 % band after the overshoot, while NW, pulled 0.17 V
+below VIN, recovers through R1. It was met only while the step testbench counted
+the wiring twice, and no design attempt on it is recorded yet. The line row
+(a project row of 5 mV) is missed by the amplifier's loads, whose drain-source
+voltage follows VIN. Every unmet row stands in signoff/pending with its figure.
+
+What was not run
+----------------
+
+The crossings of the corners (ss with low res and high cap, ff with the reverse,
+ff and hot at 1.65 V, ss and cold at 1.95 V) were run once with `make crossings`
+before the step testbench's wiring fix, and doc/crossings.rst records two
+misses there. Noise was not simulated. The mismatch run has 30 samples at tt,
+and its spread (10 mV one sigma at VOUT) leaves 1 mV of margin at the top, so a
+longer run would likely find samples outside the band. Layout parasitics are
+capacitance only (no wire resistance).
+
+Integration
+-----------
+
+xschem/ldo.sym is the top cell's symbol, with the pins in the subcircuit's order.
+Its netlist line names the cell ldo, whose definition is in build/ldo_full.spice
+(`make netlist`). `make lef` writes build/lef/ldo.lef from the layout script
+(CLASS BLOCK, 228.58 um x 139.22 um, pins on the cell's left and right edges,
+VIN and VSS on metal2 at the right edge, VOUT as a power pin). model/ldo.sv is
+the model for chip-level simulations, described in doc/model.rst. Its
+parameters at a corner come from the model bench's block runs
+(`signoff sim signoff/ldo.toml model --corner tt` writes ldo_params.svh, and
+`make model-params` copies the tt file to build/model/ldo_params_tt.svh).

@@ -32,8 +32,10 @@ and netgen through signoff.
 
 ## Results
 
-Figures from the sign-off run of the drawn regulator at the revision that last
-changed this table (`make signoff`, which writes build/signoff/ldo/spec/table.md).
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with its
+margin and source, the main curves and the ports for integration. The figures
+here come from the sign-off run of the drawn regulator at commit ccaae33 (`make
+signoff`, which writes build/signoff/ldo/spec/table.md).
 Every testbench runs the extraction of the whole top cell, except the stability
 testbench, which needs the loop broken at EAO and runs the leaves' schematics
 with the extracted wiring of the top cell's nets. Nothing here is signed off:
@@ -51,20 +53,21 @@ extraction) ends in SIGNOFF PASS.
 | Highest VOUT, mismatch (30 samples) | at most 1.428 V | 1.427 V | tt, 1.95 V | extraction | met |
 | Ground current, no load | at most 60 uA | 58.7 uA | tt | extraction | met |
 | Phase margin at 0, 100 uA, 20 mA | at least 45 deg | 46.1 deg | ss_cold, 0 A | leaf schematics, extracted wiring | met |
-| Peak deviation, rising step | at most 200 mV | 366 mV | ff_hot | extraction | missed |
-| Peak deviation, falling step | at most 200 mV | 512 mV | ff_hot | extraction | missed |
-| Settling to 1 %, rising step | at most 3 us | 2.91 us | ss_hot | extraction | met |
-| Settling to 1 %, falling step | at most 3 us | 2.64 us | ss_hot | extraction | met |
-| Source-well forward current, 105 C | at most 1 uA | 0.086 uA | ff_hot | extraction | met |
+| Peak deviation, rising step | at most 200 mV | 339 mV | ff_hot | extraction | missed |
+| Peak deviation, falling step | at most 200 mV | 506 mV | ff_hot | extraction | missed |
+| Settling to 1 %, rising step | at most 3 us | 2.87 us | ss_hot | extraction | met |
+| Settling to 1 %, falling step | at most 3 us | 3.83 us | ff_hot | extraction | missed |
+| Source-well forward current, 105 C | at most 1 uA | 0.078 uA | ff_hot | extraction | met |
 | EN to VOUT within 1 % | at most 20 us | 14.0 us | ss_cold, 20 mA | extraction | met |
 | Highest VOUT during start-up | at most 1.50 V | 1.440 V | ff_hot, 0 A | extraction | met |
-| Model against transistors | at most 15 % | | | model | model not built |
+| Model against transistors | at most 15 % | 8.9 % | ss_cold | model and extraction | met |
 | Area | reported | 31,823 um2 | | layout | |
 
 The project adds rows of its own, all on the same run:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
+| Bulk-assist gain at 20 mA, from the model's parameters | at least 10 mS | 16.9 mS | ss_hot | met |
 | Amplifier's smallest drain-source voltage | at least 0.1 V | 0.142 V | ss_cold, 1.65 V | met |
 | EAO over Md4's saturation, no load | at least 0 V | 73 mV | ff_hot | met |
 | Phase margin at 1 mA | at least 45 deg | 55.0 deg | ff_cold | met |
@@ -76,8 +79,10 @@ The project adds rows of its own, all on the same run:
 
 The mismatch rows are met with little room. The spread is 10 mV (one sigma at
 VOUT), against the 6 mV that the accuracy budget allows, so a longer mismatch
-run would likely find samples outside the band. The stretch figures (120 mV
-deviation, 20 uA ground current) are missed.
+run would likely find samples outside the band. The settling after the falling
+step misses at ff_hot by a 0.2 mV dip outside the band, found once the step
+testbench stopped counting the wiring twice (doc/failures.rst). The stretch
+figures (120 mV deviation, 20 uA ground current) are missed.
 
 ![Load step at tt](doc/step_tt.png)
 ![Start-up at tt](doc/startup_tt.png)
@@ -93,16 +98,27 @@ the loop's hand calculations, doc/failures.rst the reasons and the recorded
 attempts for the rows that are missed, doc/crossings.rst the runs at the corner
 crossings, and doc/design_review.rst every review finding with its run.
 
+## Model and views for integration
+
+model/ldo.sv is a real-number SystemVerilog model of the regulator for the
+chip's simulations, in Icarus Verilog (`iverilog -g2012`). Its parameters come
+from block runs of the extraction at each corner, which the model bench
+(`signoff sim signoff/ldo.toml model --corner tt`) runs before it compares the
+model's load step with the transistors'. doc/model.rst gives its equations,
+its parameters and its agreement, and doc/model_sweeps.rst the line,
+load-regulation and PSRR sweeps that run on it. xschem/ldo.sym is the top
+cell's symbol, and `make lef` writes build/lef/ldo.lef from the layout script.
+
 ## Running it
 
 The machine needs the SKY130 PDK under `$PDK_ROOT` (sky130A), xschem, ngspice 45,
-Magic 8.3, Tcl 8.6 and make, and the sign-off command `signoff`, which the
+Magic 8.3, Tcl 8.6, Icarus Verilog and make, and the sign-off command `signoff`, which the
 project needs for every figure above and does not contain. Only a run whose last
 line reads SIGNOFF PASS is signed off.
 
 ```
 make function    # netlists the leaf cells, draws the layout, then runs the function testbench at tt on the extraction
-make test        # netlists the leaf cells, then runs the Tcl test suites
+make test        # netlists the leaf cells, runs the model's testbench in Icarus, then the Tcl test suites
 ```
 
 `make layout` runs layout/ldo.tcl in batch Magic and writes build/layout/ldo.gds.
@@ -111,6 +127,10 @@ mismatch and the planted faults, on the extraction, about 13 minutes on 8
 cores). `make crossings` runs the corner crossings once, outside CI. `.ci/run`
 installs the Debian packages it uses, then netlists, draws, tests and signs off
 every configuration in signoff/.
+
+`make model-sweeps` runs the real-number model's line, load and PSRR sweeps at
+tt, also outside CI. It needs one run of `make model-params` first, takes about
+10 minutes on two cores, and doc/model_sweeps.rst records the results.
 
 ## Ports
 
@@ -132,11 +152,12 @@ keeps flowing).
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics (ldo_fb.sch is generated by ldo_fb.tcl beside it) |
+| xschem/ | leaf schematics (ldo_fb.sch is generated by ldo_fb.tcl beside it) and the top cell's symbol ldo.sym |
 | spice/ | top cell ldo.spice, and the extracted wiring of the loop's nets for the stability testbench |
 | layout/ | ldo.tcl, the Magic script that draws every leaf and the top cell |
-| bench/ | ngspice testbenches |
+| bench/ | ngspice testbenches, and the model bench's block runs (model_*.spice) |
+| model/ | ldo.sv, its testbenches, the parameter script params.tcl and the model bench bench.tcl |
 | scripts/ | Tcl waveform measurements used by the testbenches, and the plot scripts |
 | signoff/ | sign-off configurations (ldo.toml for every row, ldo_layout.toml for DRC and LVS), the locked limits, the pending list, and the crossings configuration under crossings/ |
 | tests/ | tcltest suites, test cases and planted faults |
-| doc/ | design review, stability notes, design failures, crossings and the plots |
+| doc/ | datasheet, design review, stability notes, design failures, crossings, the model and its sweeps, and the plots |
