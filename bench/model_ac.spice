@@ -3,15 +3,10 @@
 * The model bench writes the kit's header and the regulator's netlist above this
 * deck, and the loads as .param lines. The sense input is fed through vinj, so
 * the loop can be opened at VSNS for AC while it stays closed at DC.
-.param vinj_ac=0 iinj_ac=0 vin_ac=0 nw_ac=0 cbig=1e-18
+.param vinj_ac=0 iinj_ac=0 nw_ac=0 cbig=1e-18
 .csparam cnode={cnode}
 
-vsup sup 0 {vdd} ac {vin_ac}
-rsup sup vin 0.5
-vref_src ref 0 0.9
-rref ref vref 10k
-ibias sup ibias 1u
-xcout vout 0 sky130_fd_pr__cap_mim_m3_1 W=141.4 L=141.4 MF=1 m=1
+.include bench/ldo_env.spice
 
 ven en_src 0 {vdd}
 ren en_src en 1k
@@ -49,8 +44,8 @@ alterparam iinj_ac=1
 reset
 ac dec 10 10 1g
 alterparam iinj_ac=0
-alterparam vin_ac=1
 reset
+alter @vsup[acmag] = 1
 ac dec 10 10 1g
 
 * EAO = A VSNS + B VOUT + Cv VIN
@@ -111,10 +106,10 @@ let cnode_pf = 1e12 * real(cnode_f)
 print a0 c_in ki kp f_cc d0 kgd gm_s g2_s f_pg gds_s gin_s zout_dc cnode_pf psrr_100k_db psrr_1m_db
 
 * bulk transconductance: current into the held VOUT per volt on the well
-alterparam vin_ac=0
 alterparam nw_ac=1
 alterparam cbig=1
 reset
+alter @vsup[acmag] = 0
 ac lin 1 1k 1k
 let gmb_s = mag(i(vhold) / v(xdut.nw))
 print gmb_s

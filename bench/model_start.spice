@@ -2,12 +2,7 @@
 
 * EN rises at 1 us. The operating point before it gives the current drawn from
 * VIN while the regulator is off.
-vsup sup 0 {vdd}
-rsup sup vin 0.5
-vref_src ref 0 0.9
-rref ref vref 10k
-ibias sup ibias 1u
-xcout vout 0 sky130_fd_pr__cap_mim_m3_1 W=141.4 L=141.4 MF=1 m=1
+.include bench/ldo_env.spice
 
 ven en_src 0 pwl(0 0 1u 0 1.1u {vdd})
 ren en_src en 1k

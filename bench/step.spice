@@ -7,8 +7,7 @@ ven en_src 0 {vdd}
 ren en_src en 1k
 xdut vin 0 vout vout vref ibias en ldo
 
-vctl ctl 0 pwl(0 100u 10u 100u 11u 20m 30u 20m 31u 100u)
-bload vout 0 i = v(ctl) * min(1, max(v(vout), 0) / 0.3)
+.include bench/step_load.spice
 
 .include bench/well_junction.spice
 

@@ -39,7 +39,14 @@ proc params::write_deck {template file values} {
     foreach {name value} $values {
         lappend deck ".param $name=$value"
     }
-    lappend deck {*}[lrange $lines 1 end]
+    foreach line [lrange $lines 1 end] {
+        # the decks run in the corner's folder, so the project's own includes
+        # are named from its root
+        if {[regexp {^\.include\s+(\S+)\s*$} $line -> path] && [file pathtype $path] eq "relative"} {
+            set line ".include [file join $root $path]"
+        }
+        lappend deck $line
+    }
 
     set channel [open $file w]
     puts $channel [join $deck \n]
@@ -55,7 +62,12 @@ proc params::read_values {log} {
     set values [dict create]
     foreach line [split $text \n] {
         if {[regexp {^\s*([A-Za-z_]\w*)\s+=\s+(\S+)\s*$} $line -> name value]} {
-            dict set values $name [number $value "$log: $name"]
+            set value [number $value "$log: $name"]
+            # a measure and a print may both give a name, but never two values
+            if {[dict exists $values $name] && [dict get $values $name] != $value} {
+                error "$log gives $name twice, as [dict get $values $name] and $value"
+            }
+            dict set values $name $value
         }
     }
     return $values
@@ -134,7 +146,13 @@ proc params::extract {dir} {
     dict set p AI [dict get $well a_i]
     dict set p TAUW [dict get $well tau_w]
     dict set p TAUSS [dict get $start tau_ss]
-    dict set p IOFF [expr {max([dict get $start ioff_a], 0.0)}]
+    # the off current is the VIN current less the 1 uA of bias, so rounding can
+    # leave it a hair below zero, but never more
+    set ioff [dict get $start ioff_a]
+    if {$ioff < -1e-10} {
+        error "current while off is $ioff A, below the bias current"
+    }
+    dict set p IOFF [expr {max($ioff, 0.0)}]
     return $p
 }
 

@@ -300,6 +300,19 @@ proc model_sweeps::Write {file lines} {
     close $channel
 }
 
+# One row for each point of the sweep, one VOUT column for each curve
+proc model_sweeps::Grid {file header keys curves results} {
+    set data [list $header]
+    foreach key $keys index [lsearch -all $keys *] {
+        set row [list $key]
+        foreach curve $curves {
+            lappend row [format %.9f [lindex [dict get $results $curve] $index 2]]
+        }
+        lappend data [join $row " "]
+    }
+    Write $file $data
+}
+
 proc model_sweeps::Plot {commands} {
     if {[auto_execok gnuplot] eq ""} {
         error "gnuplot is not on PATH (Debian package gnuplot-nox)"
@@ -333,15 +346,8 @@ proc model_sweeps::line {} {
     }
     set results [dc_sweep line $curves]
 
-    set data [list "vdd [join [lmap load $loads {format vout_%g $load}]]"]
-    foreach vdd $supplies index [lsearch -all $supplies *] {
-        set row [list $vdd]
-        foreach load $loads {
-            lappend row [format %.9f [lindex [dict get $results $load] $index 2]]
-        }
-        lappend data [join $row " "]
-    }
-    Write [file join $build model_line.txt] $data
+    Grid [file join $build model_line.txt] "vdd [join [lmap load $loads {format vout_%g $load}]]" \
+        $supplies $loads $results
 
     set summary [list "iload_a span_mv vout_1.65_v vout_1.80_v vout_1.95_v"]
     foreach load $loads {
@@ -379,15 +385,8 @@ proc model_sweeps::load {} {
     }
     set results [dc_sweep load $curves]
 
-    set data [list "iload [join [lmap vdd $supplies {format vout_%s $vdd}]]"]
-    foreach load $loads index [lsearch -all $loads *] {
-        set row [list [format %g $load]]
-        foreach vdd $supplies {
-            lappend row [format %.9f [lindex [dict get $results $vdd] $index 2]]
-        }
-        lappend data [join $row " "]
-    }
-    Write [file join $build model_load.txt] $data
+    Grid [file join $build model_load.txt] "iload [join [lmap vdd $supplies {format vout_%s $vdd}]]" \
+        [lmap load $loads {format %g $load}] $supplies $results
 
     set summary [list "vdd_v span_mv slope_20ma_mv_per_ma vout_0_v vout_20ma_v"]
     foreach vdd $supplies {

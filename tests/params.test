@@ -17,6 +17,10 @@ test values-2 {a garbled value} -body {
     params::read_values [file join $cases params_garbled.log]
 } -returnCodes error -match glob -result {*vin_v: "1.7999z0e+00" is not a number*}
 
+test values-4 {a name given twice with two values} -body {
+    params::read_values [file join $cases params_repeated.log]
+} -returnCodes error -match glob -result {*gives kp twice, as 0.1416422 and 0.1516422*}
+
 test values-3 {missing log} -body {
     params::read_values [file join $cases no_such.log]
 } -returnCodes error -match glob -result {*no such file*}
