@@ -123,8 +123,8 @@ make test        # netlists the leaf cells, runs the model's testbench in Icarus
 
 `make layout` runs layout/ldo.tcl in batch Magic and writes build/layout/ldo.gds.
 `make signoff` runs the whole sign-off of signoff/ldo.toml (five corners,
-mismatch and the planted faults, on the extraction, about 13 minutes on 8
-cores). `make crossings` runs the corner crossings once, outside CI. `.ci/run`
+mismatch, the model bench and the planted faults, on the extraction, about 20
+minutes on 8 cores; the whole of `.ci/run` took 24 minutes at commit ad606f5). `make crossings` runs the corner crossings once, outside CI. `.ci/run`
 installs the Debian packages it uses, then netlists, draws, tests and signs off
 every configuration in signoff/.
 
