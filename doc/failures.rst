@@ -318,3 +318,81 @@ the model's MP shut off too early.
 Fix: the output conductance scales with the current (gds/I at each load, a
 channel-length modulation), which gives 2.1 mA at the same point. The model's
 peak error is 7 % at ff_hot and 2 % at tt on the same transistor runs.
+
+The well clamp clipped NW after the falling step
+------------------------------------------------
+
+The sign-off run at ccaae33 took 3.83 us to settle after the falling step at
+ff_hot (`signoff sim signoff/ldo.toml step --corner ff_hot` gave the same). The
+overshoot decays to the band by 2.6 us, but VOUT then sinks to 1.3979 V at
+33.6 us, 0.2 mV under the band around its final 1.41225 V, and climbs back
+only as NW recovers. NW rose to just 0.20 V above VIN while VOUT rose 0.47 V,
+and fell to 0.175 V under VIN when VOUT came back.
+
+Diagnosis: the same extracted netlist with MC's 40 fingers deleted (a run
+outside the design, on a copy of that run's netlist) let NW rise 0.36 V above
+VIN and fall only 52 mV below it, and settled in 2.70 us. MC, the clamp that
+holds NW at VIN while EN is low, was clipping NW while EN was high.
+
+Hand calculation, written before the attempt. NW follows VOUT through C1 with
+AW = 0.81 (the well coupling that the model bench measured at ff_hot), so the
+0.47 V overshoot lifts NW about 0.38 V above VIN at some 0.75 V/us, that is
+7 uA into the well's 9 pF (C1 / AW). With EN at VIN, MC's gate and body sit on
+VIN and its drain on NW, so MC conducts from NW to VIN in weak inversion with
+VSG = NW - VIN and its body forward-biased by the same amount. An operating
+point of MC alone (200 um, L 0.15, ff, 105 C) gives 8.4 uA at 0.2 V, so MC
+holds NW near VIN + 0.2 V and takes the rest of the coupled charge, about
+9 pF x 0.17 V = 1.5 pC. When VOUT comes back, NW lands 0.17 V under VIN and
+recovers through R1 with a time constant near 2 us. MP, stronger by
+gmb/gm x 0.17 V, needs PG 57 mV higher (read from the run), and only the
+integrator moves EAO there, so VOUT lags by about the band.
+
+NW stays unclipped up to 0.38 V if MC passes about R1's 1.7 uA or less there.
+The same operating point, at 0.4 V for the leakage (ff, 105 C) and with VSG
+1.65 V and VSD 0.5 V for the clamp's on-current (ss, 105 C; on disable it must
+carry C1 x 500 V/us, about 3.6 mA):
+
+==================  ==============  ===============
+MC (200 um)         Leakage, 0.4 V  On-current
+==================  ==============  ===============
+standard, L 0.15    286 uA          17.7 mA
+standard, L 0.25    11.3 uA         10.7 mA
+standard, L 0.35    2.2 uA          7.6 mA
+standard, L 0.5     0.53 uA         5.3 mA
+hvt, L 0.15         6.9 uA          14.1 mA
+==================  ==============  ===============
+
+The hvt device keeps the drawn finger pitch and nearly all the on-current. At
+0.4 V it still leaks 6.9 uA, but by then the coupled excursion is nearly
+spent, so it should cost only the last few tens of millivolts of NW's swing.
+Expected: the falling-step settling near the 2.70 us of the run without MC at
+ff_hot, the other corners within 0.02 us, the overshoot a little lower because
+the higher NW turns MP off harder, and the junction current on disable still
+far under 1 uA.
+
+Attempt 1: MC as pfet_01v8_hvt, same 40 fingers of 5 um at L 0.15, in the
+schematic and the layout script (LVS and DRC clean). Step testbench on the
+extraction at the five corners (`signoff sim signoff/ldo.toml step --corner
+CORNER`), before and after:
+
+=========== ================ ================ ================ ================
+Corner      Undershoot (mV)  Overshoot (mV)   Settle rise (us) Settle fall (us)
+=========== ================ ================ ================ ================
+tt          243.7 / 243.7    347.1 / 346.8    2.07 / 2.07      2.05 / 2.05
+ss_cold     184.2 / 184.3    243.7 / 243.7    1.95 / 1.95      1.74 / 1.74
+ss_hot      323.1 / 323.1    257.0 / 257.0    2.87 / 2.88      2.61 / 2.61
+ff_hot      338.9 / 336.5    505.9 / 477.0    2.29 / 2.43      3.83 / 2.69
+ff_cold     183.5 / 183.5    243.6 / 243.6    1.63 / 1.63      1.80 / 1.80
+=========== ================ ================ ================ ================
+
+The settling after the falling step is met at every corner (2.69 us at
+ff_hot). The rising-step settling at ff_hot grew by 0.14 us, because the
+standard device's leakage had also helped NW back up after the undershoot; the
+worst rising settling stays at ss_hot (2.88 us). The overshoot at ff_hot fell by
+29 mV and stays open. The start-up testbench at tt, ss_hot and ff_hot after
+the change (`signoff sim signoff/ldo.toml startup --corner CORNER`) gives the
+source-well current on disable at most 0.00027 uA at ff_hot and 20 mA (it was
+at most 0.000074 uA in the sign-off run at ccaae33, against 1 uA), VOUT 25 us
+after disable 38.0 mV at ff_hot with no load (unchanged), and a start-up peak
+of 1.434 V at ff_hot (1.440 V before), because NW no longer gets clipped while
+VOUT rises. The attempt is kept.

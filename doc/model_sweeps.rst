@@ -20,24 +20,24 @@ CI.
 =================  ==========================================  ==========
 Command            Writes                                      Run time
 =================  ==========================================  ==========
-make model-line    build/model/model_line*.txt,                29 s
+make model-line    build/model/model_line*.txt,                27 s
                    doc/model_line.png
-make model-load    build/model/model_load*.txt,                26 s
+make model-load    build/model/model_load*.txt,                21 s
                    doc/model_load.png
-make model-psrr    build/model/model_psrr*.txt,                9 min 24 s
+make model-psrr    build/model/model_psrr*.txt,                7 min 52 s
                    doc/model_psrr.png
-make model-sweeps  all three, one after the other              10 min 19 s
+make model-sweeps  all three, one after the other              8 min 40 s
 =================  ==========================================  ==========
 
 Run times are wall-clock on two cores. The raw runs are kept in
 build/model/sweeps/.
 
-Which model made which table: the line and load tables and their plots come
-from `make model-line` and `make model-load` on the model at commit 0016e24.
-The PSRR tables and plot, and the comparisons with the transistors below, come
-from a run on the model at commit 838f82a, before its output conductance
-became a share of the pass current, and were not run again on the present
-model. The run times above are from that first run.
+Every table and plot here comes from one run, `make model-params` and then
+`make model-sweeps`, on the model and the extraction at commit 4ca9b03. The
+well clamp MC became an hvt device after that run (doc/failures.rst). MC is
+off at every point of these sweeps. `make model-params` run again after the
+change wrote the same typical-corner parameters to within 0.1 % (TAUW moved
+most, from 2.628 us to 2.631 us), so the sweeps were not run again.
 
 Settling
 --------
@@ -69,7 +69,7 @@ Load      VOUT at 1.65 V  VOUT at 1.80 V  VOUT at 1.95 V  Span
 The model's line response is straight at 20 mA and bends only a little with
 no load, because it holds the amplifier's and the driver's supply terms at
 the values measured at 1.80 V.
-The slope at 1.80 V is 28.6 mV/V with no load and 32.8 mV/V at 20 mA.
+The slope at 1.80 V is 27.0 mV/V with no load and 32.8 mV/V at 20 mA.
 
 Load regulation
 ---------------
@@ -111,8 +111,8 @@ if they differ by more than 0.05 dB.
 =======  ==========  ===========  ==========
 Load     Frequency   Step         PSRR
 =======  ==========  ===========  ==========
-0 A      10 kHz      50 ns        -30.43 dB
-0 A      10 kHz      0.2 ns       -30.44 dB
+0 A      10 kHz      50 ns        -31.62 dB
+0 A      10 kHz      0.2 ns       -31.63 dB
 20 mA    10 kHz      5 ns         -29.84 dB
 20 mA    10 kHz      0.2 ns       -29.84 dB
 =======  ==========  ===========  ==========
@@ -123,29 +123,33 @@ and three a decade above.
 ===========  ==========  ==========
 Frequency    0 A         20 mA
 ===========  ==========  ==========
-10 Hz        -30.87 dB   -29.69 dB
-31.6 Hz      -30.87 dB   -29.69 dB
-100 Hz       -30.87 dB   -29.69 dB
-316 Hz       -30.87 dB   -29.69 dB
-1 kHz        -30.86 dB   -29.69 dB
-3.16 kHz     -30.83 dB   -29.71 dB
-10 kHz       -30.44 dB   -29.84 dB
-21.5 kHz     -28.87 dB   -29.96 dB
-46.4 kHz     -23.72 dB   -26.31 dB
-100 kHz      -16.21 dB   -17.81 dB
-215 kHz      -9.81 dB    -11.42 dB
-464 kHz      -5.85 dB    -8.03 dB
-1 MHz        -5.63 dB    -6.52 dB
-2.15 MHz     -10.92 dB   -4.78 dB
-4.64 MHz     -18.05 dB   -3.16 dB
-10 MHz       -24.73 dB   -5.05 dB
+10 Hz        -31.38 dB   -29.69 dB
+31.6 Hz      -31.38 dB   -29.69 dB
+100 Hz       -31.38 dB   -29.69 dB
+316 Hz       -31.38 dB   -29.69 dB
+1 kHz        -31.38 dB   -29.69 dB
+3.16 kHz     -31.41 dB   -29.70 dB
+10 kHz       -31.63 dB   -29.84 dB
+21.5 kHz     -32.34 dB   -29.95 dB
+46.4 kHz     -31.91 dB   -26.28 dB
+100 kHz      -23.66 dB   -17.79 dB
+215 kHz      -15.80 dB   -11.40 dB
+464 kHz      -10.01 dB   -8.02 dB
+1 MHz        -9.96 dB    -6.51 dB
+2.15 MHz     -17.33 dB   -4.77 dB
+4.64 MHz     -24.99 dB   -3.15 dB
+10 MHz       -31.78 dB   -5.04 dB
 ===========  ==========  ==========
 
 .. image:: model_psrr.png
 
-Up to a few kilohertz the PSRR equals the DC line slope (-30.87 dB is
-28.6 mV/V), which checks the lock-in against the line sweep. Above 10 kHz the
-rejection falls with the loop gain and is down to about -5 dB near 1 MHz.
+Up to a few kilohertz the PSRR equals the DC line slope (-31.38 dB is
+27.0 mV/V, and -29.69 dB is 32.8 mV/V), which checks the lock-in against the
+line sweep. Above 10 kHz the rejection falls with the loop gain, to -10.0 dB
+with no load and -6.5 dB at 20 mA at 1 MHz. With no load it first improves by
+about 1 dB near 20 kHz. Our reading, not checked by a separate run, is that NW
+starts to lag VIN there (TAUW near 2.6 us), so that a rise of VIN also raises
+MP's threshold and offsets part of the supply's direct path.
 Beyond the loop, VIN reaches the 42 pF at VOUT through the pass device's
 output conductance and its well. Both scale with the pass current, to about
 0.15 mS with no load and over 30 mS at 20 mA, so the no-load curve falls
@@ -155,7 +159,8 @@ Comparison with the transistors
 -------------------------------
 
 The transistor figures are from the extraction at tt under the same
-conditions, from these commands:
+conditions, from these commands, run after the well clamp change (the line
+and PSRR figures are the same as before it to the digits shown):
 
 .. code-block:: none
 
@@ -172,18 +177,18 @@ come from the 10 mV sine.
 ===============  ==========  =========  ===========  ==========
 Figure           Conditions  Model      Transistors  Difference
 ===============  ==========  =========  ===========  ==========
-Line span        20 mA       9.82 mV    10.60 mV     -0.78 mV
-Line span        0 A         8.93 mV    8.07 mV      +0.86 mV
+Line span        20 mA       9.83 mV    10.60 mV     -0.77 mV
+Line span        0 A         8.09 mV    8.07 mV      +0.02 mV
 Load span        1.80 V      4.25 mV    3.52 mV      +0.73 mV
-Load span        1.65 V      4.95 mV    5.39 mV      -0.44 mV
-Load span        1.95 V      4.06 mV    2.86 mV      +1.19 mV
-PSRR at 100 kHz  100 uA      -23.74 dB  -22.98 dB    -0.76 dB
-PSRR at 100 kHz  20 mA       -17.81 dB  -16.64 dB    -1.17 dB
-PSRR at 1 MHz    100 uA      -8.73 dB   -3.92 dB     -4.81 dB
-PSRR at 1 MHz    20 mA       -6.52 dB   -4.60 dB     -1.92 dB
+Load span        1.65 V      5.13 mV    5.39 mV      -0.26 mV
+Load span        1.95 V      3.39 mV    2.86 mV      +0.53 mV
+PSRR at 100 kHz  100 uA      -23.84 dB  -22.97 dB    -0.87 dB
+PSRR at 100 kHz  20 mA       -17.79 dB  -16.64 dB    -1.15 dB
+PSRR at 1 MHz    100 uA      -8.79 dB   -3.92 dB     -4.87 dB
+PSRR at 1 MHz    20 mA       -6.51 dB   -4.60 dB     -1.91 dB
 ===============  ==========  =========  ===========  ==========
 
-The line span at 20 mA is within 7 % and the PSRR at 100 kHz within about
+The line span at 20 mA is within 8 % and the PSRR at 100 kHz within about
 1 dB. The shapes differ more than the spans. The transistors' line response
 bends: at 20 mA their VOUT rises 6.30 mV from 1.65 V to 1.80 V and 4.30 mV
 from 1.80 V to 1.95 V, against 4.91 mV and 4.91 mV in the model. At 1.65 V
@@ -197,9 +202,9 @@ EAO's whole move from the light-load point with the amplifier's gain at the
 present load (27.3 at 20 mA), while the transistors' EAO moves 90 mV for about
 2.6 mV at VSNS, an average gain near 35. At the other supplies the line
 response's bend adds to this. At 1.65 V the transistors' span is the larger
-one, and at 1.95 V the model's is larger by 1.19 mV.
+one, and at 1.95 V the model's is larger by 0.53 mV.
 
-At 1 MHz and 100 uA the model rejects 4.8 dB more ripple than the
+At 1 MHz and 100 uA the model rejects 4.9 dB more ripple than the
 transistors. The model's supply terms are fitted at 10 Hz (the amplifier's
 and the driver's) or from a step (the well's), so near the loop's crossover
 it should not be trusted to better than a few decibels.

@@ -1202,10 +1202,11 @@ proc draw_ldo_pass {} {
     set pg_right [expr {$array_right - ($column_width / 2.0 - $half) + 0.435}]
     paint_box metal1 0 $pg_y1 $pg_right $pg_y2
 
-    # NW well clamp in its own well on VIN
+    # NW well clamp in its own well on VIN, hvt so that it does not clip NW
+    # when the overshoot lifts NW above VIN (same finger pitch as the standard device)
     set mc_x 4.0
     set mc_y [expr {$sub_y2 + 1.8}]
-    set bbox [place_device sky130_fd_pr__pfet_01v8 mc $mc_x $mc_y \
+    set bbox [place_device sky130_fd_pr__pfet_01v8_hvt mc $mc_x $mc_y \
         [list w $mc_w l $mc_l nf $mc_fingers guard 0 viagate 0]]
     set mc_right [lindex $bbox 2]
     set mc_top [lindex $bbox 3]

@@ -21,7 +21,7 @@ needs 1370 um at ss_cold, and the extra
 width keeps MP out of deep triode at
 20 mA, ss_hot, where the loop gain sets settling} 340 40 0 0 0.2 0.2 {}
 T {L is 0.18 because 0.15 leaks about 4 uA at ff_hot.} 340 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MC L=0.15 W=200 nf=40 mult=1 ad=34.45 as=33 pd=223.78 ps=213.2 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 0 0 0 {name=MC L=0.15 W=200 nf=40 mult=1 ad=34.45 as=33 pd=223.78 ps=213.2 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l5 lab=VIN}
 C {devices/lab_pin.sym} 580 0 0 1 {name=l6 lab=EN}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l7 lab=NW}
@@ -29,6 +29,8 @@ C {devices/lab_pin.sym} 620 0 0 0 {name=l8 lab=VIN}
 T {NW clamp while disabled} 640 40 0 0 0.2 0.2 {}
 T {Body on VIN, so its NW junction stays off when NW dips.} 640 60 0 0 0.2 0.2 {}
 T {Wide because it turns on no earlier than the PG hold, while VOUT is already falling.} 640 80 0 0 0.2 0.2 {}
+T {hvt: with EN high and NW lifted above VIN by the overshoot, a standard device at L 0.15
+leaks 8 uA at 0.2 V (ff, 105 C) and clips NW there; hvt passes 7 uA only at 0.4 V.} 640 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1150 0 0 0 {name=R1 L=250 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1150 -30 0 0 {name=l9 lab=VIN}
 C {devices/lab_pin.sym} 1150 30 0 0 {name=l10 lab=NW}
