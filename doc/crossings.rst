@@ -22,30 +22,39 @@ build/crossings.txt. It is not part of CI.
      - Result
    * - ss_res_low_cap_high
      - ss, 1.65 V, -40 C, low, high
-     - Every row met. Error 0.96 %, margin 53 deg at no load, settling
-       2.05 us and 1.90 us, start-up 15.9 us at 20 mA.
+     - Every row met but the overshoot (245 mV), which signoff/pending lists
+       at every corner. Undershoot 184 mV, error 0.96 %, margin 53 deg at no
+       load, settling 2.04 us and 1.90 us, start-up 16.3 us at 20 mA.
    * - ff_res_high_cap_low
      - ff, 1.95 V, 105 C, high, low
-     - Three project rows missed. With no load, EAO sits 9 mV below the point
-       where Md4 leaves saturation (row eao_floor asks for at least 0), so the
-       amplifier's smallest drain-source voltage is 91 mV (row ea_headroom asks
-       for 0.1 V), and VOUT 25 us after EN falls is 50.2 mV (row vout_disabled
-       asks for at most 50 mV). VOUT stays within 1.412 V to 1.417 V and every
-       specification row that applies is met.
+     - Three project rows missed, besides both deviations (330 mV and
+       459 mV). With no load, EAO sits 9 mV below the point where Md4 leaves
+       saturation (row eao_floor asks for at least 0), so the amplifier's
+       smallest drain-source voltage is 91 mV (row ea_headroom asks for
+       0.1 V), and VOUT 25 us after EN falls is 50.2 mV (row vout_disabled asks
+       for at most 50 mV). VOUT stays within 1.412 V to 1.417 V, settling takes
+       2.23 us and 2.27 us, and the smallest margin is 52 deg.
    * - ff_hot_low_supply
      - ff, 1.65 V, 105 C, low, high
-     - Settling after the falling step takes 3.03 us against 3 us. The rest is
-       met (margin 54 deg, rising settling 2.74 us).
+     - Settling after the falling step takes 3.06 us against 3 us, besides
+       both deviations (333 mV and 248 mV). The rest is met (margin 59 deg at
+       no load, rising settling 2.92 us).
    * - ss_cold_high_supply
      - ss, 1.95 V, -40 C, high, low
-     - Every row met. The no-load margin is 45.7 deg, the smallest of the four.
+     - Every row met but the overshoot (261 mV). The no-load margin is
+       45.7 deg, the smallest of the four.
 
 The high resistance at ff raises R_PG, so Mb1 conducts less at a given EAO and
 EAO sits lower with no load, while the divider's current falls and MP's leakage
-holds VOUT up after EN falls. Both misses at ff_res_high_cap_low therefore come
+holds VOUT up after EN falls. All three misses at ff_res_high_cap_low therefore come
 from the same resistor, and a smaller R_PG would mend them at the cost of
-ground current, which has 1.3 uA left at tt. The falling-step settling at
-ff_hot_low_supply is the overshoot's recovery, which signoff/pending already
-lists. The three misses stand there as crossing rows.
+ground current, which has 1.3 uA left at tt. At ff_hot_low_supply the falling step
+drives VOUT up to the 1.65 V supply, where it rests for 0.8 us, and VOUT
+re-enters the band only when EAO has slewed PG back up, so the settling there
+is the overshoot's recovery, which signoff/pending already lists. The hvt well
+clamp, which mended the falling-step settling at ff_hot (doc/failures.rst),
+does not help here (3.03 us before it, 3.06 us after). These misses stand
+in signoff/pending as two crossing rows.
 
-Figures are from the run at the revision that added this file.
+Figures are from `make crossings` on the design of commit 22f3c4b (the hvt
+well clamp), build/crossings.txt.

@@ -70,7 +70,7 @@ Figures
 -------
 
 Every figure comes from the sign-off run `signoff run signoff/ldo.toml` at
-commit ccaae33 (build/signoff/ldo/spec/table.md), except where the table says
+commit 22f3c4b (build/signoff/ldo/spec/table.md), except where the table says
 otherwise. "Extraction" means the Magic extraction of the whole drawn top cell,
 with its wiring. The stability testbench needs the loop broken at EAO, so it runs
 the leaves' schematics with the top cell's extracted wiring on the loop nets.
@@ -82,19 +82,19 @@ Regulates after enable, typical corner             at most 2 %     0.12 %       
 Regulates after enable, every corner               at most 2 %     1.00 %         ss_cold              1.00 %     extraction                       met
 Lowest VOUT, 0 to 20 mA                            at least 1.372  1.386 V        ss_cold, 1.65 V      14 mV      extraction                       met
 Highest VOUT, 0 to 20 mA                           at most 1.428   1.413 V        ff_hot, 1.95 V       15 mV      extraction                       met
-Lowest VOUT, mismatch (30 samples)                 at least 1.372  1.377 V        tt, 1.65 V           5 mV       extraction                       met
-Highest VOUT, mismatch (30 samples)                at most 1.428   1.427 V        tt, 1.95 V           1 mV       extraction                       met
+Lowest VOUT, mismatch (30 samples)                 at least 1.372  1.364 V        tt, 1.65 V           -8 mV      extraction                       missed
+Highest VOUT, mismatch (30 samples)                at most 1.428   1.4277 V       tt, 1.95 V           0.3 mV     extraction                       met
 Ground current, no load                            at most 60 uA   58.7 uA        tt                   1.3 uA     extraction                       met
 Phase margin at 0, 100 uA and 20 mA                at least 45     46.1 deg       ss_cold, 0 A         1.1 deg    leaf schematics, extracted wiring  met
-Peak deviation, rising step                        at most 200 mV  339 mV         ff_hot               -139 mV    extraction                       missed
-Peak deviation, falling step                       at most 200 mV  506 mV         ff_hot               -306 mV    extraction                       missed
-Settling to 1 %, rising step                       at most 3 us    2.87 us        ss_hot               0.13 us    extraction                       met
-Settling to 1 %, falling step                      at most 3 us    3.83 us        ff_hot               -0.83 us   extraction                       missed
-Source-well forward current, either step, 105 C    at most 1 uA    0.078 uA       ff_hot               0.92 uA    extraction (replica junction)    met
-EN to VOUT within 1 %, 0 and 20 mA                 at most 20 us   14.0 us        ss_cold, 20 mA       6.0 us     extraction                       met
-Highest VOUT during start-up                       at most 1.50 V  1.440 V        ff_hot, 0 A          60 mV      extraction                       met
+Peak deviation, rising step                        at most 200 mV  337 mV         ff_hot               -137 mV    extraction                       missed
+Peak deviation, falling step                       at most 200 mV  477 mV         ff_hot               -277 mV    extraction                       missed
+Settling to 1 %, rising step                       at most 3 us    2.88 us        ss_hot               0.12 us    extraction                       met
+Settling to 1 %, falling step                      at most 3 us    2.69 us        ff_hot               0.31 us    extraction                       met
+Source-well forward current, either step, 105 C    at most 1 uA    0.080 uA       ff_hot               0.92 uA    extraction (replica junction)    met
+EN to VOUT within 1 %, 0 and 20 mA                 at most 20 us   14.7 us        ss_cold, 20 mA       5.3 us     extraction                       met
+Highest VOUT during start-up                       at most 1.50 V  1.434 V        ff_hot, 0 A          66 mV      extraction                       met
 Model against transistors, peak deviation          at most 15 %    8.9 %          ss_cold              6.1 %      model and extraction             met
-Peak deviation (stretch)                           at most 120 mV  506 mV         ff_hot               -386 mV    extraction                       missed
+Peak deviation (stretch)                           at most 120 mV  477 mV         ff_hot               -357 mV    extraction                       missed
 Ground current (stretch)                           at most 20 uA   58.7 uA        tt                   -38.7 uA   extraction                       missed
 Area                                               reported        31,823 um2     228.6 x 139.2 um                layout                           reported
 =================================================  ==============  =============  ===================  =========  ===============================  ========
@@ -112,7 +112,7 @@ VOUT span, VIN 1.65 V to 1.95 V, 0 and 20 mA       at most 5 mV    13.9 mV      
 Phase of both return ratios at 100 Hz              at most 90      45 deg         ff_cold, 100 uA      45 deg     leaf schematics, extracted wiring  met
 VOUT 25 us after EN falls                          at most 50 mV   38 mV          ff_hot, 0 A          12 mV      extraction                       met
 VIN current while EN is low, bias included         at most 2 uA    1.47 uA        ff_hot               0.53 uA    extraction                       met
-Source-well current as EN falls, 105 C             at most 1 uA    0.0001 uA      ss_hot, 20 mA        1 uA       extraction (replica junction)    met
+Source-well current as EN falls, 105 C             at most 1 uA    0.00027 uA     ff_hot, 20 mA        1 uA       extraction (replica junction)    met
 =================================================  ==============  =============  ===================  =========  ===============================  ========
 
 Main curves
@@ -145,27 +145,32 @@ picture).
 Unmet rows
 ----------
 
-The peak deviations are missed at every corner, worst at ff_hot (339 mV and
-506 mV against 200 mV). The loop's crossover is set by the 100 uA point, where
+The peak deviations are missed at every corner, worst at ff_hot (337 mV and
+477 mV against 200 mV). The loop's crossover is set by the 100 uA point, where
 MP in weak inversion gives the second stage little gain, and each faster loop
 that we tried lost its phase margin there (doc/failures.rst and
 doc/stability.rst record three attempts on the revised loop and four on the first
-cut). The settling after the falling step is missed at ff_hot by 0.83 us. VOUT
-dips 0.2 mV outside the 1 % band after the overshoot, while NW, pulled 0.17 V
-below VIN, recovers through R1. It was met only while the step testbench counted
-the wiring twice, and no design attempt on it is recorded yet. The line row
-(a project row of 5 mV) is missed by the amplifier's loads, whose drain-source
-voltage follows VIN. Every unmet row stands in signoff/pending with its figure.
+cut). The lowest VOUT of the 30-sample mismatch run is missed: 4 of the 90
+samples lie under 1.372 V (1.364 V at worst, tt, 1.65 V, 20 mA), because the
+amplifier's loads leave 12.4 mV (one sigma) at VOUT. The sign-off run before
+the hvt well clamp drew samples that all lay inside, and the same seed gives
+other samples now that MC draws the hvt device's mismatch parameters
+(doc/failures.rst). The highest sample, 1.4277 V, meets its row by 0.3 mV. The
+line row (a project row of 5 mV) is missed by the amplifier's loads, whose
+drain-source voltage follows VIN. Every unmet row stands in signoff/pending with
+its figure. The settling after the falling step, missed at ff_hot until the
+well clamp MC became an hvt device, is met at 2.69 us.
 
 What was not run
 ----------------
 
 The crossings of the corners (ss with low res and high cap, ff with the reverse,
-ff and hot at 1.65 V, ss and cold at 1.95 V) were run once with `make crossings`
-before the step testbench's wiring fix, and doc/crossings.rst records two
-misses there. Noise was not simulated. The mismatch run has 30 samples at tt,
-and its spread (10 mV one sigma at VOUT) leaves 1 mV of margin at the top, so a
-longer run would likely find samples outside the band. Layout parasitics are
+ff and hot at 1.65 V, ss and cold at 1.95 V) were run with `make crossings` on
+the design of commit 22f3c4b, outside CI, and doc/crossings.rst records the
+misses there (three project rows at ff with high res and low cap, and the
+falling-step settling, 3.06 us, at ff, hot and 1.65 V). Noise was not simulated. The mismatch run has 30 samples at tt
+and each of three supplies, so the share of parts outside the band (about 6 %
+at the bottom from this run's spread) is an estimate. Layout parasitics are
 capacitance only (no wire resistance).
 
 Integration

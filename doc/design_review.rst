@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan, and a second review of the plan followed. This table
 keeps every finding, what was done about it and the run that covers it. Status
-is from the sign-off run of the schematic (``signoff run signoff/ldo.toml``) at
-the commit that last changed this file.
+is from the sign-off run ``signoff run signoff/ldo.toml`` at commit 22f3c4b,
+whose benches run the extraction (the stability bench the leaves' schematics
+with the extracted wiring).
 
 First review
 ------------
@@ -84,15 +85,18 @@ First review
    * - 9
      - Disabling at 20 mA pulls NW about 1 V below VIN.
      - medium
-     - A PMOS clamps NW to VIN while EN is low.
-     - row well_disable (EN falling at 100 uA and 20 mA, 105 C)
+     - A PMOS clamps NW to VIN while EN is low. It is an hvt device, so that
+       it does not clip NW while the overshoot lifts NW above VIN
+       (doc/failures.rst).
+     - row well_disable (EN falling at 100 uA and 20 mA, 105 C); settle_fall
      - passed
    * - 10
      - Narrow divider units mismatch by three times the budget.
      - low
      - Units 1.41 um wide and 74 um2 each, now in two parallel strings.
      - vout_min_mismatch and vout_max_mismatch
-     - passed
+     - vout_max_mismatch passed; vout_min_mismatch missed by the amplifier's
+       spread (finding 13)
 
 Second review
 -------------
@@ -183,10 +187,12 @@ finding 20 shows that the loop needs the wide pass device at 20 mA and ss_hot.
      - Mismatch spread of 16 mV (one sigma) at VOUT.
      - high
      - Loads of 78 um2 (W 14, L 5.6) and degeneration of 39 kOhm bring it to
-       10 mV on the extraction. Three further attempts reached 8.7 mV but each
-       lost margin or settling. The 6 mV budget is not reached.
+       10 mV to 12.4 mV on the extraction, depending on the draw. Three further
+       attempts reached 8.7 mV but each lost margin or settling. The 6 mV
+       budget is not reached.
      - vout_min_mismatch, vout_max_mismatch (30 samples at three supplies)
-     - passed, highest sample 1 mV inside the band
+     - vout_max_mismatch passed by 0.3 mV; vout_min_mismatch missed, 4 of 90
+       samples under 1.372 V (signoff/pending)
    * - 14
      - VOUT moves 11 mV to 16 mV over the supply range.
      - medium

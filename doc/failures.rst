@@ -396,3 +396,25 @@ at most 0.000074 uA in the sign-off run at ccaae33, against 1 uA), VOUT 25 us
 after disable 38.0 mV at ff_hot with no load (unchanged), and a start-up peak
 of 1.434 V at ff_hot (1.440 V before), because NW no longer gets clipped while
 VOUT rises. The attempt is kept.
+
+The mismatch rows held by the draw
+----------------------------------
+
+The sign-off run at 22f3c4b, the first after MC became an hvt device, found 4
+of the 90 mismatch samples under 1.372 V (the lowest 1.364 V at tt, 1.65 V and
+20 mA, sample 18), where the run at ccaae33 had found every sample inside the
+band. MC carries no current at DC, with VIN on one side and NW, tied to VIN by
+R1, on the other. The hvt device draws its own mismatch parameters, so the same
+seeds gave other samples. Sample 18's netlist from this run, with MC set back to
+the standard device and nothing else changed, gives 1.386 V, and with the hvt
+device 1.364 V.
+
+Cause: the spread itself. This run's samples give 12.4 mV (one sigma) at VOUT
+at each supply, around a mean of 1.3917 V at 1.65 V, so about 6 % of samples
+lie under 1.372 V and the earlier run's 90 samples inside the band were a
+fortunate draw, as the section on the larger loads had warned. The highest
+sample of this run is 1.4277 V against 1.428 V.
+
+No fix yet: the attempts on the spread above (larger loads, less degeneration,
+a larger pair) each cost margin or settling. The row vout_min_mismatch stands in
+signoff/pending with this run's figure.

@@ -97,7 +97,7 @@ overshoot_mv and bulk_gain_ms.
 Agreement
 ---------
 
-From the sign-off run `signoff run signoff/ldo.toml` at commit ccaae33, on the
+From the sign-off run `signoff run signoff/ldo.toml` at commit 22f3c4b, on the
 extraction. The specification asks for 15 % at most, and every corner meets it.
 
 ========  ===========  ===========  ===========  ===========  ==========  ==========
@@ -105,8 +105,8 @@ Corner    Model under  Transistors  Model over   Transistors  Peak error  Bulk g
 ========  ===========  ===========  ===========  ===========  ==========  ==========
 tt        255 mV       244 mV       359 mV       347 mV       4.6 %       20.4 mS
 ss_cold   190 mV       184 mV       265 mV       244 mV       8.9 %       19.0 mS
-ss_hot    329 mV       323 mV       270 mV       257 mV       5.2 %       16.9 mS
-ff_hot    363 mV       339 mV       478 mV       506 mV       7.1 %       20.5 mS
+ss_hot    329 mV       323 mV       270 mV       257 mV       5.1 %       16.9 mS
+ff_hot    357 mV       337 mV       470 mV       477 mV       6.1 %       20.7 mS
 ff_cold   192 mV       184 mV       249 mV       244 mV       4.7 %       20.1 mS
 ========  ===========  ===========  ===========  ===========  ==========  ==========
 

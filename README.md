@@ -34,7 +34,7 @@ and netgen through signoff.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with its
 margin and source, the main curves and the ports for integration. The figures
-here come from the sign-off run of the drawn regulator at commit ccaae33 (`make
+here come from the sign-off run of the drawn regulator at commit 22f3c4b (`make
 signoff`, which writes build/signoff/ldo/spec/table.md).
 Every testbench runs the extraction of the whole top cell, except the stability
 testbench, which needs the loop broken at EAO and runs the leaves' schematics
@@ -49,17 +49,17 @@ extraction) ends in SIGNOFF PASS.
 | Regulates after enable, every corner | at most 2 % | 1.00 % | ss_cold | extraction | met |
 | Lowest VOUT, 0 to 20 mA | at least 1.372 V | 1.386 V | ss_cold, 1.65 V | extraction | met |
 | Highest VOUT, 0 to 20 mA | at most 1.428 V | 1.413 V | ff_hot, 1.95 V | extraction | met |
-| Lowest VOUT, mismatch (30 samples) | at least 1.372 V | 1.377 V | tt, 1.65 V | extraction | met |
-| Highest VOUT, mismatch (30 samples) | at most 1.428 V | 1.427 V | tt, 1.95 V | extraction | met |
+| Lowest VOUT, mismatch (30 samples) | at least 1.372 V | 1.364 V | tt, 1.65 V | extraction | missed |
+| Highest VOUT, mismatch (30 samples) | at most 1.428 V | 1.4277 V | tt, 1.95 V | extraction | met |
 | Ground current, no load | at most 60 uA | 58.7 uA | tt | extraction | met |
 | Phase margin at 0, 100 uA, 20 mA | at least 45 deg | 46.1 deg | ss_cold, 0 A | leaf schematics, extracted wiring | met |
-| Peak deviation, rising step | at most 200 mV | 339 mV | ff_hot | extraction | missed |
-| Peak deviation, falling step | at most 200 mV | 506 mV | ff_hot | extraction | missed |
-| Settling to 1 %, rising step | at most 3 us | 2.87 us | ss_hot | extraction | met |
-| Settling to 1 %, falling step | at most 3 us | 3.83 us | ff_hot | extraction | missed |
-| Source-well forward current, 105 C | at most 1 uA | 0.078 uA | ff_hot | extraction | met |
-| EN to VOUT within 1 % | at most 20 us | 14.0 us | ss_cold, 20 mA | extraction | met |
-| Highest VOUT during start-up | at most 1.50 V | 1.440 V | ff_hot, 0 A | extraction | met |
+| Peak deviation, rising step | at most 200 mV | 337 mV | ff_hot | extraction | missed |
+| Peak deviation, falling step | at most 200 mV | 477 mV | ff_hot | extraction | missed |
+| Settling to 1 %, rising step | at most 3 us | 2.88 us | ss_hot | extraction | met |
+| Settling to 1 %, falling step | at most 3 us | 2.69 us | ff_hot | extraction | met |
+| Source-well forward current, 105 C | at most 1 uA | 0.080 uA | ff_hot | extraction | met |
+| EN to VOUT within 1 % | at most 20 us | 14.7 us | ss_cold, 20 mA | extraction | met |
+| Highest VOUT during start-up | at most 1.50 V | 1.434 V | ff_hot, 0 A | extraction | met |
 | Model against transistors | at most 15 % | 8.9 % | ss_cold | model and extraction | met |
 | Area | reported | 31,823 um2 | | layout | |
 
@@ -75,14 +75,15 @@ The project adds rows of its own, all on the same run:
 | Phase of both return ratios at 100 Hz | at most 90 deg | 45 deg | ff_cold, 100 uA | met |
 | VOUT 25 us after EN falls | at most 50 mV | 38 mV | ff_hot, 0 A | met |
 | VIN current while EN is low | at most 2 uA | 1.47 uA | ff_hot | met |
-| Source-well current as EN falls, 105 C | at most 1 uA | 0.0001 uA | ss_hot, 20 mA | met |
+| Source-well current as EN falls, 105 C | at most 1 uA | 0.00027 uA | ff_hot, 20 mA | met |
 
-The mismatch rows are met with little room. The spread is 10 mV (one sigma at
-VOUT), against the 6 mV that the accuracy budget allows, so a longer mismatch
-run would likely find samples outside the band. The settling after the falling
-step misses at ff_hot by a 0.2 mV dip outside the band, found once the step
-testbench stopped counting the wiring twice (doc/failures.rst). The stretch
-figures (120 mV deviation, 20 uA ground current) are missed.
+The lowest mismatch sample is missed: 4 of the 90 samples lie under 1.372 V.
+The spread is 12.4 mV (one sigma at VOUT) in this run, against the 6 mV that
+the accuracy budget allows, and the highest sample meets its row by 0.3 mV.
+The run before the well clamp became an hvt device drew samples that all lay
+inside (doc/failures.rst). That change mended the settling after the falling
+step at ff_hot (3.83 us before, 2.69 us now). The stretch figures (120 mV
+deviation, 20 uA ground current) are missed.
 
 ![Load step at tt](doc/step_tt.png)
 ![Start-up at tt](doc/startup_tt.png)
@@ -123,14 +124,15 @@ make test        # netlists the leaf cells, runs the model's testbench in Icarus
 
 `make layout` runs layout/ldo.tcl in batch Magic and writes build/layout/ldo.gds.
 `make signoff` runs the whole sign-off of signoff/ldo.toml (five corners,
-mismatch, the model bench and the planted faults, on the extraction, about 20
-minutes on 8 cores; the whole of `.ci/run` took 24 minutes at commit ad606f5). `make crossings` runs the corner crossings once, outside CI. `.ci/run`
+mismatch, the model bench and the planted faults, on the extraction, 25 minutes
+on 8 cores at commit 22f3c4b; the whole of `.ci/run` took 24 minutes at commit
+ad606f5). `make crossings` runs the corner crossings once, outside CI. `.ci/run`
 installs the Debian packages it uses, then netlists, draws, tests and signs off
 every configuration in signoff/.
 
 `make model-sweeps` runs the real-number model's line, load and PSRR sweeps at
 tt, also outside CI. It needs one run of `make model-params` first, takes about
-10 minutes on two cores, and doc/model_sweeps.rst records the results.
+9 minutes on two cores, and doc/model_sweeps.rst records the results.
 
 ## Ports
 
