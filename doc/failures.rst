@@ -329,12 +329,14 @@ overshoot decays to the band by 2.6 us, but VOUT then sinks to 1.3979 V at
 only as NW recovers. NW rose to just 0.20 V above VIN while VOUT rose 0.47 V,
 and fell to 0.175 V under VIN when VOUT came back.
 
-Diagnosis: the same extracted netlist with MC's 40 fingers deleted (a run
-outside the design, on a copy of that run's netlist) let NW rise 0.36 V above
-VIN and fall only 52 mV below it, and settled in 2.70 us. MC, the clamp that
-holds NW at VIN while EN is low, was clipping NW while EN was high.
+Diagnosis, on copies of that run's extracted netlist at ff_hot: with MC's 40
+fingers deleted, NW rose 0.36 V above VIN and fell only 52 mV below it, and
+VOUT settled in 2.70 us. MC, the clamp that holds NW at VIN while EN is low,
+was clipping NW while EN was high. The same copies with MC at L 0.5 um or as
+an hvt device gave 2.70 us and 2.69 us.
 
-Hand calculation, written before the attempt. NW follows VOUT through C1 with
+Hand calculation, written after those netlist runs and before the schematic
+and layout were changed. NW follows VOUT through C1 with
 AW = 0.81 (the well coupling that the model bench measured at ff_hot), so the
 0.47 V overshoot lifts NW about 0.38 V above VIN at some 0.75 V/us, that is
 7 uA into the well's 9 pF (C1 / AW). With EN at VIN, MC's gate and body sit on
