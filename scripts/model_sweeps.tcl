@@ -161,6 +161,21 @@ proc model_sweeps::read_points {file tolerance} {
     return $rows
 }
 
+# That ROWS, as read_points gives them, are the requested POINTS {vdd iload}
+# in order, so that no VOUT lands in another point's place
+proc model_sweeps::check_points {rows points} {
+    if {[llength $rows] != [llength $points]} {
+        error "[llength $rows] points written of [llength $points]"
+    }
+    foreach row $rows point $points {
+        lassign [Numbers [lrange $row 0 1] "point written"] vdd iload
+        lassign [Numbers $point "point requested"] want_vdd want_iload
+        if {abs($vdd - $want_vdd) > 1e-6 || abs($iload - $want_iload) > 1e-12 + 1e-6 * abs($want_iload)} {
+            error "point written at $vdd V and $iload A where $want_vdd V and $want_iload A was requested"
+        }
+    }
+}
+
 # Running the testbench
 
 proc model_sweeps::Params {} {
@@ -274,8 +289,8 @@ proc model_sweeps::dc_sweep {tag curves} {
         set unsettled {}
         foreach label $pending {
             set rows [read_points [file join $work ${tag}_$label.txt] $dc_tolerance]
-            if {[llength $rows] != [llength [dict get $curves $label]]} {
-                error "$tag $label: [llength $rows] points written of [llength [dict get $curves $label]]"
+            if {[catch {check_points $rows [dict get $curves $label]} message]} {
+                error "$tag $label: $message"
             }
             if {[lsearch -exact -index 3 $rows 0] >= 0} {
                 lappend unsettled $label
@@ -321,6 +336,25 @@ proc model_sweeps::Plot {commands} {
         "set terminal pngcairo size 640,400 font ',9'" "set grid" "set key bottom left"] "; "]
 }
 
+# Table lines written to build/model/NAME_summary.txt and printed
+proc model_sweeps::Summary {name lines} {
+    variable build
+    Write [file join $build ${name}_summary.txt] $lines
+    puts [join $lines \n]
+}
+
+# gnuplot clauses for the columns after the first of DATA, one for each title,
+# X the using-expression of the axis, SKIP the lines left out at the top
+proc model_sweeps::Curves {data x skip titles} {
+    set clauses {}
+    set column 2
+    foreach title $titles {
+        lappend clauses "'$data' using $x:$column skip $skip with linespoints pt 7 ps 0.5 title '$title'"
+        incr column
+    }
+    join $clauses {, }
+}
+
 proc model_sweeps::Label {load} {
     if {$load == 0} { return "0 A" }
     if {$load < 1e-3} { return "[format %g [expr {$load * 1e6}]] uA" }
@@ -355,18 +389,14 @@ proc model_sweeps::line {} {
         lappend summary [format "%-7g %.3f %.6f %.6f %.6f" $load [expr {1e3 * [span $vouts]}] \
             [lindex $vouts 0] [lindex $vouts 15] [lindex $vouts end]]
     }
-    Write [file join $build model_line_summary.txt] $summary
-    puts [join $summary \n]
+    Summary model_line $summary
 
-    set plots {}
-    foreach load $loads column {2 3 4} {
-        lappend plots "'[file join $build model_line.txt]' using 1:$column skip 1 with linespoints pt 7 ps 0.5 title '[Label $load]'"
-    }
+    set plots [Curves [file join $build model_line.txt] 1 1 [lmap load $loads {Label $load}]]
     Plot [list "set output '[file join $root doc model_line.png]'" \
         "set title 'Model line regulation, tt, 27 C'" \
         "set xlabel 'VIN at the source (V)'" "set ylabel 'VOUT (V)'" \
         "set xrange \[1.65:1.95\]" "set key top left" \
-        "set format y '%.3f'" "plot [join $plots {, }]"]
+        "set format y '%.3f'" "plot $plots"]
 }
 
 # Load regulation at three supplies, light loads log-spaced
@@ -394,18 +424,14 @@ proc model_sweeps::load {} {
         lappend summary [format "%-5s %.3f %.4f %.6f %.6f" $vdd [expr {1e3 * [span $vouts]}] \
             [end_slope $loads $vouts] [lindex $vouts 0] [lindex $vouts end]]
     }
-    Write [file join $build model_load_summary.txt] $summary
-    puts [join $summary \n]
+    Summary model_load $summary
 
     # the log axis leaves out the point at 0 A, which the summary holds
-    set plots {}
-    foreach vdd $supplies column {2 3 4} {
-        lappend plots "'[file join $build model_load.txt]' using (\$1*1e3):$column skip 2 with linespoints pt 7 ps 0.5 title 'VIN $vdd V'"
-    }
+    set plots [Curves [file join $build model_load.txt] {($1*1e3)} 2 [lmap vdd $supplies {format "VIN %s V" $vdd}]]
     Plot [list "set output '[file join $root doc model_load.png]'" \
         "set title 'Model load regulation, tt, 27 C'" "set logscale x" "set xrange \[1e-3:20\]" \
         "set xlabel 'load (mA)'" "set ylabel 'VOUT (V)'" \
-        "set format y '%.3f'" "plot [join $plots {, }]"]
+        "set format y '%.3f'" "plot $plots"]
 }
 
 # Ripple runs' frequencies: two a decade below the crossover of the time
@@ -498,18 +524,14 @@ proc model_sweeps::psrr {} {
         lappend summary [format "%-7g %-7g %-4s %.4f" 1e-4 $frequency $fine_dt \
             [dict get $result [Run_name 1e-4 $frequency $fine_dt]]]
     }
-    Write [file join $build model_psrr_summary.txt] $summary
     puts [join $data \n]
-    puts [join $summary \n]
+    Summary model_psrr $summary
 
-    set plots {}
-    foreach load $loads column {2 3} {
-        lappend plots "'[file join $build model_psrr.txt]' using 1:$column skip 1 with linespoints pt 7 ps 0.5 title '[Label $load]'"
-    }
+    set plots [Curves [file join $build model_psrr.txt] 1 1 [lmap load $loads {Label $load}]]
     Plot [list "set output '[file join $root doc model_psrr.png]'" \
         "set title 'Model supply ripple at VOUT, 10 mV on VIN at 1.80 V, tt, 27 C'" \
         "set logscale x" "set format x '10^{%L}'" "set key top left" \
-        "set xlabel 'frequency (Hz)'" "set ylabel 'VOUT / VIN (dB)'" "plot [join $plots {, }]"]
+        "set xlabel 'frequency (Hz)'" "set ylabel 'VOUT / VIN (dB)'" "plot $plots"]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

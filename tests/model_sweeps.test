@@ -177,4 +177,28 @@ test points-3 {garbled file} -body {
     model_sweeps::read_points [file join $cases garbled.txt] 1e-6
 } -returnCodes error -match glob -result {*is not a number*}
 
+test points-4 {rows that are the requested points} -body {
+    model_sweeps::check_points [model_sweeps::read_points [file join $cases sweep_dc.txt] 1e-6] \
+        {{1.65 0.02} {1.66 0.02}}
+} -result {}
+
+test points-5 {rows in the other order} -body {
+    model_sweeps::check_points [model_sweeps::read_points [file join $cases sweep_dc.txt] 1e-6] \
+        {{1.66 0.02} {1.65 0.02}}
+} -returnCodes error -match glob -result {*written at 1.65 V and 0.02 A where 1.66 V and 0.02 A*}
+
+test points-6 {a load half the requested one} -body {
+    model_sweeps::check_points [model_sweeps::read_points [file join $cases sweep_dc.txt] 1e-6] \
+        {{1.65 0.04} {1.66 0.04}}
+} -returnCodes error -match glob -result {*where 1.65 V and 0.04 A*}
+
+test points-7 {a point missing} -body {
+    model_sweeps::check_points [model_sweeps::read_points [file join $cases sweep_dc.txt] 1e-6] \
+        {{1.65 0.02} {1.66 0.02} {1.67 0.02}}
+} -returnCodes error -match glob -result {2 points written of 3}
+
+test points-8 {a garbled point} -body {
+    model_sweeps::check_points {{1.65 0.02x 1.39 1}} {{1.65 0.02}}
+} -returnCodes error -match glob -result {*is not a number*}
+
 cleanupTests
