@@ -14,9 +14,10 @@ bload vout 0 i = v(ctl) * min(1, max(v(vout), 0) / 0.3)
 .meas dc vout_min_v min v(vout)
 .meas dc vout_max_v max v(vout)
 
-* smallest drain-source voltage in the amplifier: tail, pair, cascodes, output load
+* smallest drain-source voltage in the amplifier: tail, pair, cascodes, output load.
+* The pair's sources sit one degeneration resistor above the tail.
 .meas dc vds_tail min v(xdut.xea.tail)
-.meas dc vds_pair min par('min(v(xdut.xea.n1), v(xdut.xea.n2)) - v(xdut.xea.tail)')
+.meas dc vds_pair min par('min(v(xdut.xea.n1) - v(xdut.xea.s1), v(xdut.xea.n2) - v(xdut.xea.s2))')
 .meas dc vds_cascode min par('min(v(xdut.xea.n3) - v(xdut.xea.n1), v(xdut.eao) - v(xdut.xea.n2))')
 .meas dc vsd_load min par('v(vin) - v(xdut.eao)')
 .meas dc ea_vds_min_v param='min(min(vds_tail, vds_pair), min(vds_cascode, vsd_load))'
