@@ -6,7 +6,7 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM_HOME ?= $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 
-.PHONY: all netlist layout lef function test model-test model-params model-line model-load model-psrr model-sweeps signoff check-tools plots crossings clean
+.PHONY: all netlist layout lef function test docs model-test model-params model-line model-load model-psrr model-sweeps signoff check-tools plots crossings clean
 
 all: netlist layout
 
@@ -57,8 +57,15 @@ xschem/ldo_fb.sch: xschem/ldo_fb.tcl
 function: netlist layout
 	signoff sim signoff/ldo.toml function --corner tt
 
-test: netlist model-test
-	tclsh tests/all.tcl
+test: netlist model-test docs
+	DOC_PYTHON=$(DOC_PYTHON) tclsh tests/all.tcl
+
+# Every document must build with docutils without a warning. Debian's
+# python3-docutils serves the system Python, which may not be the first python3.
+DOC_PYTHON ?= $(firstword $(foreach python,python3 /usr/bin/python3,$(if $(shell $(python) -c 'import docutils' 2>/dev/null && echo yes),$(python))))
+docs:
+	@test -n "$(DOC_PYTHON)" || { echo "error: no python3 with docutils (Debian python3-docutils)"; exit 1; }
+	$(DOC_PYTHON) scripts/check_doc.py doc/*.rst
 
 # The model's self-checking testbench in Icarus
 model-test:

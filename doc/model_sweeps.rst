@@ -160,9 +160,7 @@ Comparison with the transistors
 
 The transistor figures are from the extraction at tt under the same
 conditions, from these commands, run after the well clamp change (the line
-and PSRR figures are the same as before it to the digits shown):
-
-.. code-block:: none
+and PSRR figures are the same as before it to the digits shown)::
 
    signoff sim signoff/ldo.toml line --corner tt
    signoff sim signoff/ldo.toml dc --corner tt -j 2 --samples 0
