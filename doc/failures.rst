@@ -134,59 +134,14 @@ amplifier's 78 um2 loads in every attempt). A margin under 45 deg at any of
 60 uA at tt. "none" means VOUT never settled in the window, because the loop
 rang.
 
-Attempt 1: R_PG 23 kOhm, K = 100 (Mb2 18/0.18), Mb1 18/1.5, C_EAO 8.1 pF,
-Rs 28 kOhm, divider 8 uA.
-
-=========== ========== ========= ======== ======== ============== =======
-Corner      Undershoot Overshoot Settle   Settle   Worst margin   Ground
-            (mV)       (mV)      rise     fall     deg (load)     current
-                                 (us)     (us)                    (uA)
-=========== ========== ========= ======== ======== ============== =======
-tt          229        396       2.58     2.12     3 (100 uA)     57.5   
-ss_cold     176        258       2.24     none     -3 (100 uA)    65.9   
-ss_hot      280        264       3.22     2.74     15 (100 uA)    46.8   
-ff_hot      325        541       2.84     2.66     19 (100 uA)    47.2   
-ff_cold     202        496       2.28     none     -2 (100 uA)    71.8   
-=========== ========== ========= ======== ======== ============== =======
-
-The 100 uA crossover moved above the PG pole, and the low driver ratio made EAO
-swing 0.4 V across the step, which the integral path slews through the whole
-edge.
-
-Attempt 2: as attempt 1 with K = 2500 and Mb1 6/1.5.
-
-=========== ========== ========= ======== ======== ============== =======
-Corner      Undershoot Overshoot Settle   Settle   Worst margin   Ground
-            (mV)       (mV)      rise     fall     deg (load)     current
-                                 (us)     (us)                    (uA)
-=========== ========== ========= ======== ======== ============== =======
-tt          210        201       1.27     1.93     10 (1 mA)      57.4   
-ss_cold     155        140       1.16     none     0 (100 uA)     65.8   
-ss_hot      267        227       1.53     1.83     20 (1 mA)      46.7   
-ff_hot      285        306       1.51     1.95     14 (1 mA)      47.1   
-ff_cold     168        144       1.20     none     -1 (100 uA)    71.7   
-=========== ========== ========= ======== ======== ============== =======
-
-The fastest of the three and the only one that meets 200 mV anywhere in both
-directions (tt, ss_cold, ff_cold), but unstable from 100 uA up.
-
-Attempt 3: the first cut with R_PG 23 kOhm and Mb1 6/1.5.
-
-=========== ========== ========= ======== ======== ============== =======
-Corner      Undershoot Overshoot Settle   Settle   Worst margin   Ground
-            (mV)       (mV)      rise     fall     deg (load)     current
-                                 (us)     (us)                    (uA)
-=========== ========== ========= ======== ======== ============== =======
-tt          245        322       1.98     2.23     40 (1 mA)      67.3   
-ss_cold     181        223       1.75     1.85     32 (100 uA)    74.4   
-ss_hot      317        250       2.54     2.68     52 (1 mA)      55.0   
-ff_hot      338        497       2.30     2.75     45 (5 mA)      58.3   
-ff_cold     186        234       1.64     1.98     28 (1 mA)      83.1   
-=========== ========== ========= ======== ======== ============== =======
-
-The PG pole rose, but G2 rose with the wider Mb1, so the margin at 100 uA and
-1 mA fell to 28 deg to 45 deg, the deviation barely moved, and the ground
-current went to 67 uA.
+The attempts are recorded one to a file, each with what changed and why, its
+hand calculation, its figures at the five corners and the reason it was not
+kept: doc/attempts/deviation_1.rst (R_PG 23 kOhm, K = 100, C_EAO 8.1 pF; no
+margin at 100 uA), doc/attempts/deviation_2.rst (the same with K = 2500, the
+fastest, 285 mV and 306 mV at ff_hot, but 0 deg to 20 deg of margin from 100 uA
+up) and doc/attempts/deviation_3.rst (the first cut with R_PG 23 kOhm and Mb1
+6/1.5; 28 deg at 100 uA and 67 uA of ground current). doc/stability.rst states
+the bound that they show.
 
 Three more runs, outside the three attempts and without a hand calculation of
 their own, are recorded because they closed directions. A first probe doubled Cc
@@ -418,5 +373,103 @@ fortunate draw, as the section on the larger loads had warned. The highest
 sample of this run is 1.4277 V against 1.428 V.
 
 No fix yet: the attempts on the spread above (larger loads, less degeneration,
-a larger pair) each cost margin or settling. The row vout_min_mismatch stands in
-signoff/pending with this run's figure.
+a larger pair) each cost margin or settling, and so did the four recorded in the
+next section. The row vout_min_mismatch stands in signoff/pending with this
+run's figure.
+
+Four attempts on the spread and the supply term
+-----------------------------------------------
+
+After the pair's drain-source voltage was measured from its sources (the
+ea_headroom row kept its figure, 0.142 V at ss_cold, from the tail), four
+attempts were made on both mismatch rows and the line row, each recorded in its
+own file with the hand calculation written before the first simulation:
+
+* doc/attempts/accuracy_1.rst, an lvt cascode on Md6 with its gate on the
+  diode node n3: Md6 is pushed out of saturation and VOUT no longer regulates,
+* doc/attempts/accuracy_2.rst, the 112 um2 loads run again: 8.6 mV one sigma and
+  the falling-step settling met at 2.64 us, but Md3 keeps 71 mV at ss_cold and
+  the margin at 100 uA falls to 42.5 deg,
+* doc/attempts/accuracy_3.rst, the pair without degeneration, with Cc and C_EAO
+  scaled to hold the zero and Kp: 4.8 mV one sigma and 3.0 mV to 5.7 mV of line
+  span, but 22 deg of margin at 1 mA at ff_cold and 3.19 us of settling,
+* doc/attempts/accuracy_4.rst, attempt 3 with cascodes three times wider:
+  34 deg at 1 mA, 26 deg at 100 uA, settling still 3.15 us.
+
+For comparison, the same commands on the design as it stands (loads W 14 um,
+L 5.6 um, Rs 39 kOhm, Cc 2.3 pF, C_EAO 16 pF) give one sigma of 11.28 mV at VOUT
+(mean 1.3927 V, 30 samples at 1.65 V, lowest 1.3635 V), 59.164 uA at tt,
+and the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lowest VOUT (V)
+     - Line (mV)
+     - Margin deg (load)
+     - Under (mV)
+     - Over (mV)
+     - Rise (us)
+     - Fall (us)
+     - Headroom (mV)
+     - Start-up (us)
+   * - tt
+     - 1.3920
+     - 10.6
+     - 52 (0)
+     - 241.15
+     - 337.37
+     - 1.9859
+     - 2.0133
+     - 172
+     - 10.9
+   * - ss_cold
+     - 1.3860
+     - 11.7
+     - 46 (0)
+     - 183.08
+     - 237.92
+     - 1.8375
+     - 1.672
+     - 141
+     - 13.6
+   * - ss_hot
+     - 1.3898
+     - 13.8
+     - 52 (0)
+     - 318.53
+     - 256.53
+     - 2.6834
+     - 2.4986
+     - 177
+     - 10.6
+   * - ff_hot
+     - 1.3986
+     - 10.5
+     - 58 (0)
+     - 330.54
+     - 470.33
+     - 2.3579
+     - 2.6543
+     - 159
+     - 10.7
+   * - ff_cold
+     - 1.3936
+     - 8.7
+     - 53 (0)
+     - 182.58
+     - 237.24
+     - 1.5878
+     - 1.7903
+     - 144
+     - 11.5
+
+What the attempts show is that every lever on the spread moves a pole of the
+proportional path. The loads' mismatch current can only be divided by a larger
+Gm1, and Cc must grow with Gm1 to hold the zero, which lowers the cascode's
+input pole gm3/(Cc + C_n1); larger loads lower the mirror pole and take Md3's
+headroom. Both need more current in the cascodes, and the ground current has
+1.3 uA left. The mismatch rows and the line row stay in signoff/pending with the
+sign-off run's figures.
+
