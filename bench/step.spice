@@ -18,7 +18,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 run
-wrdata step.txt v(vout) v(xdut.eao) v(xdut.pg) v(xdut.nw)
+wrdata step.txt v(vout) v(xdut.eao) v(xdut.pg) v(xdut.nw) v(ctl)
 
 * both junctions at their largest forward voltage through both steps: MP's
 * source junction (NW below VIN) and MC's drain junction (NW above VIN)

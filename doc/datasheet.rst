@@ -45,13 +45,17 @@ VIN    supply      1.65 V to 1.95 V           input rail, through the package's 
 VSS    ground      0 V                        ground and the only substrate tie
 VOUT   output      1.40 V, 0 to 20 mA         regulated output, MP's drain
 VSNS   input       equal to VOUT              top of the feedback divider, tie it to VOUT at the load
-VREF   input       0.90 V through 10 kOhm     reference, reaches gates and the soft-start capacitor only
+VREF   input       0.90 V through 10 kOhm     reference (see below for its current while EN is low)
 IBIAS  input       1 uA into the pin          bias current
 EN     input       0 V or VIN                 enable, active high, static
 =====  ==========  =========================  ====================================================
 
 Left open, VSNS lets VOUT rise towards VIN. While EN is low the block holds PG and
-NW at VIN and EAO at VSS, and draws only leakage and the bias current.
+NW at VIN and EAO at VSS, and draws only leakage and the bias current from VIN.
+VREF reaches only gates and the soft-start capacitor while EN is high. While EN
+is low, the switch MS3 holds the soft-start node VREFI at VSS, so VREF sources
+about 2.2 uA through the 402 kOhm soft-start resistor and MS3, and the reference
+must be able to supply it.
 
 Operating conditions
 --------------------
@@ -63,7 +67,7 @@ Input                          1.65 V to 1.95 V at the package, 0.5 Ohm
 Load                           0 to 20 mA, steps with 1 us edges
 Output capacitance             40 pF of cap_mim_m3_1 in the load domain
 Temperature                    -40 C to 105 C
-Corners signed off             tt (1.80 V, 27 C), ss_cold and ss_hot (1.65 V, -40 C and 105 C, res high, cap low), ff_hot and ff_cold (1.95 V, 105 C and -40 C, res low, cap high)
+Corners simulated              tt (1.80 V, 27 C), ss_cold and ss_hot (1.65 V, -40 C and 105 C, res high, cap low), ff_hot and ff_cold (1.95 V, 105 C and -40 C, res low, cap high)
 =============================  =========================================
 
 Figures
@@ -71,7 +75,12 @@ Figures
 
 Every figure comes from the sign-off run `signoff run signoff/ldo.toml` at
 commit 22f3c4b (build/signoff/ldo/spec/table.md), except where the table says
-otherwise. "Extraction" means the Magic extraction of the whole drawn top cell,
+otherwise. That run ends in SIGNOFF OPEN: the rows marked missed stand in
+signoff/pending, so the corners are simulated but not signed off. Settling time
+runs from the start of a load edge or of EN to the last time VOUT leaves a band
+of 1 % of its final value (about 14 mV) around it. The mismatch rows count 30
+samples at tt at each of 1.65 V, 1.80 V and 1.95 V, 90 in all, with the load
+swept from 0 to 20 mA in each. "Extraction" means the Magic extraction of the whole drawn top cell,
 with its wiring. The stability testbench needs the loop broken at EAO, so it runs
 the leaves' schematics with the top cell's extracted wiring on the loop nets.
 
@@ -82,10 +91,10 @@ Regulates after enable, typical corner             at most 2 %     0.12 %       
 Regulates after enable, every corner               at most 2 %     1.00 %         ss_cold              1.00 %     extraction                       met
 Lowest VOUT, 0 to 20 mA                            at least 1.372  1.386 V        ss_cold, 1.65 V      14 mV      extraction                       met
 Highest VOUT, 0 to 20 mA                           at most 1.428   1.413 V        ff_hot, 1.95 V       15 mV      extraction                       met
-Lowest VOUT, mismatch (30 samples)                 at least 1.372  1.364 V        tt, 1.65 V           -8 mV      extraction                       missed
-Highest VOUT, mismatch (30 samples)                at most 1.428   1.4277 V       tt, 1.95 V           0.3 mV     extraction                       met
+Lowest VOUT, mismatch (90 samples)                 at least 1.372  1.364 V        tt, 1.65 V           -8 mV      extraction                       missed
+Highest VOUT, mismatch (90 samples)                at most 1.428   1.4277 V       tt, 1.95 V           0.3 mV     extraction                       met
 Ground current, no load                            at most 60 uA   58.7 uA        tt                   1.3 uA     extraction                       met
-Phase margin at 0, 100 uA and 20 mA                at least 45     46.1 deg       ss_cold, 0 A         1.1 deg    leaf schematics, extracted wiring  met
+Phase margin at 0, 100 uA and 20 mA                at least 45     46.1 deg       ss_cold, 0 A         1.1 deg    leaf schematics, wiring          met
 Peak deviation, rising step                        at most 200 mV  337 mV         ff_hot               -137 mV    extraction                       missed
 Peak deviation, falling step                       at most 200 mV  477 mV         ff_hot               -277 mV    extraction                       missed
 Settling to 1 %, rising step                       at most 3 us    2.88 us        ss_hot               0.12 us    extraction                       met
@@ -104,12 +113,12 @@ The project adds rows of its own, judged in the same run.
 =================================================  ==============  =============  ===================  =========  ===============================  ========
 Figure                                             Limit           Worst          Where                Margin     Source                           Status
 =================================================  ==============  =============  ===================  =========  ===============================  ========
-Bulk-assist gain at 20 mA (AW x gmb)               at least 10 mS  16.9 mS        ss_hot               6.9 mS     model parameters from extraction  met
+Bulk-assist gain at 20 mA (AW x gmb)               at least 10 mS  16.9 mS        ss_hot               6.9 mS     model from extraction            met
 Amplifier's smallest drain-source voltage          at least 0.1 V  0.142 V        ss_cold, 1.65 V      42 mV      extraction                       met
 EAO over Md4's saturation, no load                 at least 0 V    73 mV          ff_hot               73 mV      extraction                       met
-Phase margin at 1 mA                               at least 45     55.0 deg       ff_cold              10 deg     leaf schematics, extracted wiring  met
+Phase margin at 1 mA                               at least 45     55.0 deg       ff_cold              10 deg     leaf schematics, wiring          met
 VOUT span, VIN 1.65 V to 1.95 V, 0 and 20 mA       at most 5 mV    13.9 mV        ss_hot, 20 mA        -8.9 mV    extraction                       missed
-Phase of both return ratios at 100 Hz              at most 90      45 deg         ff_cold, 100 uA      45 deg     leaf schematics, extracted wiring  met
+Phase of both return ratios at 100 Hz              at most 90      45 deg         ff_cold, 100 uA      45 deg     leaf schematics, wiring          met
 VOUT 25 us after EN falls                          at most 50 mV   38 mV          ff_hot, 0 A          12 mV      extraction                       met
 VIN current while EN is low, bias included         at most 2 uA    1.47 uA        ff_hot               0.53 uA    extraction                       met
 Source-well current as EN falls, 105 C             at most 1 uA    0.00027 uA     ff_hot, 20 mA        1 uA       extraction (replica junction)    met
@@ -146,20 +155,23 @@ Unmet rows
 ----------
 
 The peak deviations are missed at every corner, worst at ff_hot (337 mV and
-477 mV against 200 mV). The loop's crossover is set by the 100 uA point, where
-MP in weak inversion gives the second stage little gain, and each faster loop
-that we tried lost its phase margin there (doc/failures.rst and
-doc/stability.rst record three attempts on the revised loop and four on the first
-cut). The lowest VOUT of the 30-sample mismatch run is missed: 4 of the 90
-samples lie under 1.372 V (1.364 V at worst, tt, 1.65 V, 20 mA), because the
-amplifier's loads leave 12.4 mV (one sigma) at VOUT. The sign-off run before
-the hvt well clamp drew samples that all lay inside, and the same seed gives
-other samples now that MC draws the hvt device's mismatch parameters
-(doc/failures.rst). The highest sample, 1.4277 V, meets its row by 0.3 mV. The
-line row (a project row of 5 mV) is missed by the amplifier's loads, whose
-drain-source voltage follows VIN. Every unmet row stands in signoff/pending with
-its figure. The settling after the falling step, missed at ff_hot until the
-well clamp MC became an hvt device, is met at 2.69 us.
+477 mV against 200 mV). Moving PG by the 0.41 V that MP's gate needs across the
+step within the 1 us edge needs about twice the loop's proportional gain, which
+doubles the crossover at 100 uA, and the PG pole can follow only with twice
+R_PG's current, which the 60 uA budget does not hold (doc/stability.rst, "The
+bound on the deviation"). Three recorded attempts, doc/attempts/deviation_1.rst
+to deviation_3.rst, each lost the margin at 100 uA.
+
+The lowest VOUT of the mismatch run is missed: 4 of the 90 samples lie under
+1.372 V (1.364 V at worst, tt, 1.65 V, 20 mA), because the amplifier's loads
+leave 12.4 mV (one sigma) at VOUT, twice the 6 mV that the accuracy budget
+allows. The highest sample, 1.4277 V, meets its row by 0.3 mV. The line row (a
+project row of 5 mV) is missed by the same amplifier, because Md6's
+source-drain voltage follows VIN. Four recorded attempts
+(doc/attempts/accuracy_1.rst to accuracy_4.rst) reached 4.8 mV of spread and
+5.7 mV of line span on the schematic, but only by giving up the phase margin
+at 1 mA and 20 mA or the settling after the falling step. Every unmet row
+stands in signoff/pending with its figure.
 
 What was not run
 ----------------

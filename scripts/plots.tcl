@@ -40,9 +40,38 @@ proc plot {data output title xrange labels} {
     exec gnuplot -e [join $lines "; "]
 }
 
-simulate step
-plot build/signoff/ldo.sim.step/spec/step/tt/step.txt doc/step_tt.png \
-    "Load step 0.1 mA to 20 mA and back, 1 us edges, tt" 5:45 {VOUT EAO PG NW}
+# Step: a window of a few microseconds round each load edge, one panel for each
+# of VOUT, EAO, PG, NW and the load current (the load source's control, in A)
+proc plot_step {data output title} {
+    if {![file exists $data]} {
+        puts stderr "plots: $data was not written"
+        exit 1
+    }
+    set lines [list \
+        "set terminal png size 900,860 font ',9'" \
+        "set output '$output'" \
+        "set multiplot layout 5,2 title '$title'" \
+        "set grid" \
+        "set lmargin 10"]
+    set column 2
+    foreach {label scale unit} {VOUT 1 V EAO 1 V PG 1 V NW 1 V load 1e3 mA} {
+        foreach {window edge} {9.5:14.5 rising 29.5:34.5 falling} {
+            lappend lines "set xrange \[$window\]" "set ylabel '$label ($unit)'"
+            lappend lines [expr {$label eq "load" ? "set xlabel 'time (us), $edge edge'" : "unset xlabel"}]
+            lappend lines "plot '$data' using (\$1*1e6):(\$$column*$scale) skip 1 with lines notitle"
+        }
+        incr column
+    }
+    lappend lines "unset multiplot"
+    exec gnuplot -e [join $lines "; "]
+}
+
+catch {exec signoff sim signoff/ldo.toml step --corner tt,ff_hot 2>@1} output
+puts $output
+foreach corner {tt ff_hot} {
+    plot_step build/signoff/ldo.sim.step/spec/step/$corner/step.txt doc/step_$corner.png \
+        "Load step 0.1 mA to 20 mA at 10 us and back at 30 us, 1 us edges, $corner, extraction"
+}
 
 simulate startup
 plot build/signoff/ldo.sim.startup/spec/startup/tt_iload_0.02/startup.txt doc/startup_tt.png \

@@ -32,72 +32,30 @@ and netgen through signoff.
 
 ## Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with its
-margin and source, the main curves and the ports for integration. The figures
-here come from the sign-off run of the drawn regulator at commit 22f3c4b (`make
-signoff`, which writes build/signoff/ldo/spec/table.md).
-Every testbench runs the extraction of the whole top cell, except the stability
-testbench, which needs the loop broken at EAO and runs the leaves' schematics
-with the extracted wiring of the top cell's nets. Nothing here is signed off:
-`signoff run signoff/ldo.toml` ends in SIGNOFF OPEN, and signoff/pending lists
-what is missing. signoff/ldo_layout.toml (DRC, LVS and the function row on the
-extraction) ends in SIGNOFF PASS.
+The drawn regulator meets every row of the specification but the two peak
+deviations and the lowest mismatch sample, and misses the project's own line
+row. The figures below come from the sign-off run of the extraction at commit
+22f3c4b (`make signoff`). That run ends in SIGNOFF OPEN, so nothing here is
+signed off yet, and signoff/pending lists every open row with its reason.
+[doc/datasheet.rst](doc/datasheet.rst) gives every row with its corner, margin
+and source, the ports, the operating conditions and the main curves.
 
-| Row | Limit | Worst | Where | From | Status |
-|---|---|---|---|---|---|
-| Regulates after enable, typical corner | at most 2 % | 0.12 % | tt | extraction | met |
-| Regulates after enable, every corner | at most 2 % | 1.00 % | ss_cold | extraction | met |
-| Lowest VOUT, 0 to 20 mA | at least 1.372 V | 1.386 V | ss_cold, 1.65 V | extraction | met |
-| Highest VOUT, 0 to 20 mA | at most 1.428 V | 1.413 V | ff_hot, 1.95 V | extraction | met |
-| Lowest VOUT, mismatch (30 samples) | at least 1.372 V | 1.364 V | tt, 1.65 V | extraction | missed |
-| Highest VOUT, mismatch (30 samples) | at most 1.428 V | 1.4277 V | tt, 1.95 V | extraction | met |
-| Ground current, no load | at most 60 uA | 58.7 uA | tt | extraction | met |
-| Phase margin at 0, 100 uA, 20 mA | at least 45 deg | 46.1 deg | ss_cold, 0 A | leaf schematics, extracted wiring | met |
-| Peak deviation, rising step | at most 200 mV | 337 mV | ff_hot | extraction | missed |
-| Peak deviation, falling step | at most 200 mV | 477 mV | ff_hot | extraction | missed |
-| Settling to 1 %, rising step | at most 3 us | 2.88 us | ss_hot | extraction | met |
-| Settling to 1 %, falling step | at most 3 us | 2.69 us | ff_hot | extraction | met |
-| Source-well forward current, 105 C | at most 1 uA | 0.080 uA | ff_hot | extraction | met |
-| EN to VOUT within 1 % | at most 20 us | 14.7 us | ss_cold, 20 mA | extraction | met |
-| Highest VOUT during start-up | at most 1.50 V | 1.434 V | ff_hot, 0 A | extraction | met |
-| Model against transistors | at most 15 % | 8.9 % | ss_cold | model and extraction | met |
-| Area | reported | 31,823 um2 | | layout | |
+| Row | Limit | Worst | Status |
+|---|---|---|---|
+| VOUT, 0 to 20 mA, every corner | 1.372 V to 1.428 V | 1.386 V to 1.413 V | met |
+| VOUT, mismatch | 1.372 V to 1.428 V | 1.364 V to 1.4277 V | low side missed |
+| Ground current, no load, tt | at most 60 uA | 58.7 uA | met |
+| Phase margin | at least 45 deg | 46.1 deg | met |
+| Peak deviation, rising and falling step | at most 200 mV | 337 mV and 477 mV | missed |
+| Settling after either step | at most 3 us | 2.88 us | met |
+| Start-up to 1 % | at most 20 us | 14.7 us | met |
+| Line, VIN 1.65 V to 1.95 V (project row) | at most 5 mV | 13.9 mV | missed |
+| Area | reported | 31,823 um2 | |
 
-The project adds rows of its own, all on the same run:
-
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Bulk-assist gain at 20 mA, from the model's parameters | at least 10 mS | 16.9 mS | ss_hot | met |
-| Amplifier's smallest drain-source voltage | at least 0.1 V | 0.142 V | ss_cold, 1.65 V | met |
-| EAO over Md4's saturation, no load | at least 0 V | 73 mV | ff_hot | met |
-| Phase margin at 1 mA | at least 45 deg | 55.0 deg | ff_cold | met |
-| VOUT span, VIN 1.65 V to 1.95 V | at most 5 mV | 13.9 mV | ss_hot, 20 mA | missed |
-| Phase of both return ratios at 100 Hz | at most 90 deg | 45 deg | ff_cold, 100 uA | met |
-| VOUT 25 us after EN falls | at most 50 mV | 38 mV | ff_hot, 0 A | met |
-| VIN current while EN is low | at most 2 uA | 1.47 uA | ff_hot | met |
-| Source-well current as EN falls, 105 C | at most 1 uA | 0.00027 uA | ff_hot, 20 mA | met |
-
-The lowest mismatch sample is missed: 4 of the 90 samples lie under 1.372 V.
-The spread is 12.4 mV (one sigma at VOUT) in this run, against the 6 mV that
-the accuracy budget allows, and the highest sample meets its row by 0.3 mV.
-The run before the well clamp became an hvt device drew samples that all lay
-inside (doc/failures.rst). That change mended the settling after the falling
-step at ff_hot (3.83 us before, 2.69 us now). The stretch figures (120 mV
-deviation, 20 uA ground current) are missed.
-
-![Load step at tt](doc/step_tt.png)
-![Start-up at tt](doc/startup_tt.png)
-
-The plots are made by `make plots` (scripts/plots.tcl runs the step and start-up
-testbenches at tt on the extraction and needs gnuplot, Debian gnuplot-nox, and
-scripts/layout_png.tcl draws the layout with Magic and ImageMagick, Debian
-imagemagick).
-
-The phase margin is the lower of the return ratios at two breaks, at VSNS and at
-EAO (which both the divider path and the Cc path cross). doc/stability.rst has
-the loop's hand calculations, doc/failures.rst the reasons and the recorded
-attempts for the rows that are missed, doc/crossings.rst the runs at the corner
-crossings, and doc/design_review.rst every review finding with its run.
+The deviation rows are out of reach for this topology after three recorded
+attempts (doc/stability.rst states the bound), and the accuracy rows after four
+(doc/failures.rst). A segmented pass device with adaptive bias, ldo50, is the
+later work that answers both.
 
 ## Model and views for integration
 
@@ -134,21 +92,7 @@ every configuration in signoff/.
 tt, also outside CI. It needs one run of `make model-params` first, takes about
 9 minutes on two cores, and doc/model_sweeps.rst records the results.
 
-## Ports
-
-| Port | Type | Range | Function |
-|---|---|---|---|
-| VIN | supply | 1.65 V to 1.95 V | input rail |
-| VSS | ground | 0 V | ground and substrate |
-| VOUT | output | 1.40 V, 0 to 20 mA | regulated output, pass device drain |
-| VSNS | input | equal to VOUT | top of the feedback divider, tie it to VOUT at the load |
-| VREF | input | 0.90 V through 10 kOhm | reference, reaches only gates and the soft-start capacitor |
-| IBIAS | input | 1 uA into the pin | bias current |
-| EN | input | 0 V or VIN | enable, active high |
-
-Left open, VSNS lets VOUT rise towards VIN. While EN is low the regulator holds PG
-and NW at VIN and EAO at VSS, and draws only leakage (plus the bias current if it
-keeps flowing).
+The ports, their ranges and the integration notes are in the datasheet.
 
 ## Layout of the repository
 
