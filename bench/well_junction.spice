@@ -13,8 +13,10 @@ xrep rep_s rep_s rep_s rep_b sky130_fd_pr__pfet_01v8 L=0.18 W=1800 nf=360 ad=0 a
 * n-well, which conducts when NW rises above VIN (after a falling step). Same
 * scheme: the control block sets its forward voltage to the largest
 * V(NW) - V(VIN) and reads the current into the drain, +i(vclamp_junction).
+* Gate and source sit on the drain, so the replica's channel, which in the
+* circuit carries NW back to VIN, does not add to the junction's current.
 
 vclamp_b clamp_b 0 {vdd}
 vclamp_d clamp_dx clamp_b 0
 vclamp_junction clamp_dx clamp_d 0
-xclamp clamp_d clamp_b clamp_b clamp_b sky130_fd_pr__pfet_01v8_hvt L=0.15 W=200 nf=40 ad=34.45 as=0 pd=223.78 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+xclamp clamp_d clamp_d clamp_d clamp_b sky130_fd_pr__pfet_01v8_hvt L=0.15 W=200 nf=40 ad=34.45 as=0 pd=223.78 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1

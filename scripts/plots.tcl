@@ -48,7 +48,7 @@ proc plot_step {data output title} {
         exit 1
     }
     set lines [list \
-        "set terminal png size 900,860 font ',9'" \
+        "set terminal png size 900,860 font ',9' noenhanced" \
         "set output '$output'" \
         "set multiplot layout 5,2 title '$title'" \
         "set grid" \
