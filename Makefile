@@ -6,7 +6,7 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM_HOME ?= $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 
-.PHONY: all netlist layout lef function test model-test model-params model-line model-load model-psrr model-sweeps signoff check-tools plots crossings clean
+.PHONY: all netlist layout lef function test model-test model-params model-defaults model-line model-load model-psrr model-sweeps signoff check-tools plots crossings clean
 
 all: netlist layout
 
@@ -60,17 +60,25 @@ function: netlist layout
 test: netlist model-test
 	tclsh tests/all.tcl
 
-# The model's self-checking testbench in Icarus
+# The model's self-checking testbench in Icarus. The model includes its
+# defaults by their path from the project's root.
 model-test:
 	@mkdir -p build/model
-	iverilog -g2012 -o build/model/ldo_tb.vvp model/ldo.sv model/ldo_tb.sv
+	iverilog -g2012 -I . -o build/model/ldo_tb.vvp model/ldo.sv model/ldo_tb.sv
 	vvp -n build/model/ldo_tb.vvp
 
 # Model parameters at tt from the model bench's block runs on the extraction
+MODEL_TT := build/signoff/ldo.sim.model/spec/model/tt
 model-params: netlist layout
 	signoff sim signoff/ldo.toml model --corner tt
 	@mkdir -p build/model
-	cp build/signoff/ldo.sim.model/spec/model/tt/ldo_params.svh build/model/ldo_params_tt.svh
+	cp $(MODEL_TT)/ldo_params.svh build/model/ldo_params_tt.svh
+
+# The model's defaults (model/ldo_defaults.svh) and their table in
+# doc/model_params.inc, both from the tt run of model-params. Rerun it after
+# every change to the design and commit both files.
+model-defaults: model-params
+	tclsh model/params.tcl defaults $(MODEL_TT)/ldo_params.svh
 
 # Line, load and PSRR sweeps of the model at tt, run outside CI on the
 # parameters from make model-params. Plots go to doc/ and numbers to build/model/.

@@ -7,7 +7,7 @@ source [file join $root scripts/model_compare.tcl]
 proc run_model_step {dir vdd} {
     global root
     set binary [file join $dir step.vvp]
-    if {[catch {exec iverilog -g2012 -I $dir -o $binary \
+    if {[catch {exec iverilog -g2012 -I $dir -I $root -o $binary \
             [file join $root model/ldo.sv] [file join $root model/ldo_step_tb.sv] 2>@1} message]} {
         error "iverilog failed: $message"
     }
@@ -49,7 +49,7 @@ proc main {} {
         undershoot_mv [expr {1e3 * [lindex $model 0]}] overshoot_mv [expr {1e3 * [lindex $model 1]}] \
         transistor_undershoot_mv [expr {1e3 * [lindex $transistor 0]}] \
         transistor_overshoot_mv [expr {1e3 * [lindex $transistor 1]}] \
-        bulk_gain_ms [expr {1e3 * [dict get $p AW] * [dict get $p GMB3]}]
+        bulk_gain_ms [params::bulk_gain_ms $p]
 }
 
 waveform::report model {main}

@@ -4,44 +4,47 @@
 // pass device's gate drive through the driver's DC curve and PG pole, the pass
 // current follows the device's own curve scaled by the well's bias, and the
 // 40 pF on VOUT integrates pass current minus load. Every parameter comes from
-// block runs of the transistors at one corner (model/params.tcl).
+// block runs of the transistors at one corner (model/params.tcl), and the
+// defaults are those at tt.
 
 `timescale 1ns / 1ps
 
+`include "model/ldo_defaults.svh"
+
 module ldo #(
     // operating points at three loads: pass current, EAO, VSG = VIN - PG, VOUT
-    parameter real IP1 = 116e-6,  parameter real IP2 = 1.016e-3, parameter real IP3 = 20.016e-3,
-    parameter real EAO1 = 0.791,  parameter real EAO2 = 0.815,   parameter real EAO3 = 0.881,
-    parameter real VSG1 = 0.674,  parameter real VSG2 = 0.813,   parameter real VSG3 = 1.082,
-    parameter real VOUT1 = 1.401, parameter real VIN0 = 1.8,     parameter real VREF0 = 0.9,
+    parameter real IP1 = `LDO_IP1,     parameter real IP2 = `LDO_IP2,   parameter real IP3 = `LDO_IP3,
+    parameter real EAO1 = `LDO_EAO1,   parameter real EAO2 = `LDO_EAO2, parameter real EAO3 = `LDO_EAO3,
+    parameter real VSG1 = `LDO_VSG1,   parameter real VSG2 = `LDO_VSG2, parameter real VSG3 = `LDO_VSG3,
+    parameter real VOUT1 = `LDO_VOUT1, parameter real VIN0 = `LDO_VIN0, parameter real VREF0 = `LDO_VREF0,
 
     // driver: dVSG/dEAO, the PG pole (Hz) and PG's share of a fast VOUT change
-    parameter real DRV1 = 5.55, parameter real DRV2 = 5.83, parameter real DRV3 = 2.68,
-    parameter real FPG1 = 1.8e6, parameter real FPG2 = 1.6e6, parameter real FPG3 = 3.6e6,
-    parameter real KGD1 = 0.46, parameter real KGD2 = 0.40, parameter real KGD3 = 0.28,
+    parameter real DRV1 = `LDO_DRV1, parameter real DRV2 = `LDO_DRV2, parameter real DRV3 = `LDO_DRV3,
+    parameter real FPG1 = `LDO_FPG1, parameter real FPG2 = `LDO_FPG2, parameter real FPG3 = `LDO_FPG3,
+    parameter real KGD1 = `LDO_KGD1, parameter real KGD2 = `LDO_KGD2, parameter real KGD3 = `LDO_KGD3,
 
     // pass device: gm, gds, dI/dVIN at fixed EAO, and gmb (S)
-    parameter real GM1 = 1.76e-3,   parameter real GM2 = 15.5e-3,  parameter real GM3 = 0.126,
-    parameter real GDS1 = 0.10e-3,  parameter real GDS2 = 0.85e-3, parameter real GDS3 = 11.4e-3,
-    parameter real GIN1 = 0.157e-3, parameter real GIN2 = 1.44e-3, parameter real GIN3 = 15.0e-3,
-    parameter real GMB1 = 0.48e-3,  parameter real GMB2 = 3.8e-3,  parameter real GMB3 = 25.5e-3,
+    parameter real GM1 = `LDO_GM1,   parameter real GM2 = `LDO_GM2,   parameter real GM3 = `LDO_GM3,
+    parameter real GDS1 = `LDO_GDS1, parameter real GDS2 = `LDO_GDS2, parameter real GDS3 = `LDO_GDS3,
+    parameter real GIN1 = `LDO_GIN1, parameter real GIN2 = `LDO_GIN2, parameter real GIN3 = `LDO_GIN3,
+    parameter real GMB1 = `LDO_GMB1, parameter real GMB2 = `LDO_GMB2, parameter real GMB3 = `LDO_GMB3,
 
     // amplifier: DC gain VSNS to EAO, VIN term referred to VSNS (V/V),
     // integral gain (1/s), Cc path gain and its pole (Hz)
-    parameter real A01 = 37.4, parameter real A02 = 34.8, parameter real A03 = 27.3,
-    parameter real CIN1 = 0.027, parameter real CIN2 = 0.027, parameter real CIN3 = 0.031,
-    parameter real KI = 4.35e5, parameter real KP = 0.1416, parameter real FCC = 4.3e6,
+    parameter real A01 = `LDO_A01,   parameter real A02 = `LDO_A02,   parameter real A03 = `LDO_A03,
+    parameter real CIN1 = `LDO_CIN1, parameter real CIN2 = `LDO_CIN2, parameter real CIN3 = `LDO_CIN3,
+    parameter real KI = `LDO_KI,     parameter real KP = `LDO_KP,     parameter real FCC = `LDO_FCC,
 
     // output node (F), divider from VSNS (Ohm)
-    parameter real CNODE = 42.2e-12, parameter real RDIV = 86.6e3,
+    parameter real CNODE = `LDO_CNODE, parameter real RDIV = `LDO_RDIV,
 
     // well: share of a VOUT and of a VIN step seen on NW, and its time constant (s)
-    parameter real AW = 0.8, parameter real AI = 0.1, parameter real TAUW = 2e-6,
+    parameter real AW = `LDO_AW, parameter real AI = `LDO_AI, parameter real TAUW = `LDO_TAUW,
 
     // soft start (s), ground current at the three loads and while off (A)
-    parameter real TAUSS = 2.2e-6,
-    parameter real IQ1 = 44e-6, parameter real IQ2 = 46e-6, parameter real IQ3 = 55e-6,
-    parameter real IOFF = 1e-9,
+    parameter real TAUSS = `LDO_TAUSS,
+    parameter real IQ1 = `LDO_IQ1, parameter real IQ2 = `LDO_IQ2, parameter real IQ3 = `LDO_IQ3,
+    parameter real IOFF = `LDO_IOFF,
 
     // time step (ns)
     parameter real DT = 0.2
@@ -142,17 +145,26 @@ module ldo #(
 
     always #(DT) begin : step
         real vin, vsns, dcc, a0, i_now, gm_now, eta, lambda, modulation, drive_in, dvout, dvin, gate_drive, g_fast, load;
+        bit off;
         vin = VIN - VSS;
         vsns = VSNS - VSS;
         g_fast = 0.0;
 
-        if ($isunknown(EN) || unknown(VIN) || unknown(VSNS) || unknown(VREF) || unknown(ILOAD)) begin
+        off = EN !== 1'b1 || IBIAS < 0.5e-6;
+
+        // VSNS counts only while on, because it is tied to VOUT and would
+        // otherwise hold an unknown VOUT there for good
+        if ($isunknown(EN) || unknown(IBIAS) || unknown(VIN) || unknown(VSS) || unknown(VREF)
+                || unknown(ILOAD) || (!off && unknown(VSNS))) begin
             // an unknown input gives an unknown output
             vout = 0.0 / 0.0;
             i_pass = 0.0 / 0.0;
             i_ground = 0.0 / 0.0;
-        end else if (EN !== 1'b1 || IBIAS < 0.5e-6) begin
-            // off: gate held at VIN, EAO held low, well clamped to VIN
+        end else if (off) begin
+            // off: gate held at VIN, EAO held low, well clamped to VIN. An
+            // unknown VOUT is cleared to 0 V, because a NaN never leaves the
+            // node's integration and a chip's reset runs EN from X to 0 to 1.
+            if (unknown(vout)) vout = 0.0;
             eao = 0.0;
             vsg = 0.0;
             vbs = 0.0;
@@ -226,7 +238,7 @@ module ldo #(
         // is tied to VOUT at the load
         vin_last = vin;
         vout_last = vout;
-        load = ILOAD + vsns / RDIV;
+        load = ILOAD + vout / RDIV;
         if (!unknown(vout)) vout += (i_pass - load) * STEP / (CNODE + g_fast * STEP);
         VOUT = vout + VSS;
         IVIN = i_pass + i_ground;

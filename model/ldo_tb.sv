@@ -3,32 +3,41 @@
 
 `timescale 1ns / 1ps
 
+`include "model/ldo_defaults.svh"
+
 module ldo_tb;
 
-    // DC instance: no output conductance, so the DC answers are exact
-    localparam real VOUT1 = 1.401, VIN0 = 1.8, RDIV = 86.6e3;
-    localparam real EAO1 = 0.791, EAO3 = 0.881;
-    localparam real IP1 = 116e-6, IP3 = 20.016e-3;
-    localparam real A01 = 37.4, A03 = 27.3, CIN1 = 0.027, CIN3 = 0.041;
-    localparam real TAUSS = 2.2e-6, IOFF = 1e-9;
+    // the model's defaults
+    localparam real VOUT1 = `LDO_VOUT1, VIN0 = `LDO_VIN0, RDIV = `LDO_RDIV;
+    localparam real EAO1 = `LDO_EAO1, EAO3 = `LDO_EAO3;
+    localparam real IP1 = `LDO_IP1, IP3 = `LDO_IP3;
+    localparam real A03 = `LDO_A03, CIN1 = `LDO_CIN1, CIN3 = `LDO_CIN3;
+    localparam real TAUSS = `LDO_TAUSS, IOFF = `LDO_IOFF;
 
     // step instances: instant driver and Cc path, no leak, slow integrator
     localparam real CSTEP = 40e-12, KPSTEP = 0.01, KISTEP0 = 1e4, KISTEP1 = 1e5;
     localparam real DRV3STEP = 2.0, GM3STEP = 0.1, GMB3STEP = 0.02, AWSTEP = 0.8;
     localparam real DSTEP = 20e-6;
 
-    real vin_dc, vout_dc, iload_dc, ivin_dc, load_dc;
+    real vin_dc, vout_dc, iload_dc, ivin_dc, load_dc, ibias_dc;
     logic en_dc;
+    real vout_reset, ivin_reset;
+    logic en_reset;
+    bit reset_known;
     real vout_s0, iload_s0, ivin_s0;
     real vout_s1, iload_s1, ivin_s1;
     logic en_on;
     int failures;
     bit expect_unknown;
 
-    ldo #(.GDS1(0), .GDS2(0), .GDS3(0), .GIN1(0), .GIN2(0), .GIN3(0),
-          .A01(A01), .A03(A03), .CIN1(CIN1), .CIN3(CIN3), .TAUSS(TAUSS), .IOFF(IOFF))
+    // DC instance: no output conductance, so the DC answers are exact
+    ldo #(.GDS1(0), .GDS2(0), .GDS3(0), .GIN1(0), .GIN2(0), .GIN3(0))
         dut_dc (.VIN(vin_dc), .VSS(0.0), .VOUT(vout_dc), .VSNS(vout_dc), .VREF(0.9),
-                .IBIAS(1e-6), .EN(en_dc), .ILOAD(load_dc), .IVIN(ivin_dc));
+                .IBIAS(ibias_dc), .EN(en_dc), .ILOAD(load_dc), .IVIN(ivin_dc));
+
+    // reset instance: EN unknown from time zero, as in a chip's reset
+    ldo #(.DT(1.0)) dut_reset (.VIN(1.8), .VSS(0.0), .VOUT(vout_reset), .VSNS(vout_reset), .VREF(0.9),
+                   .IBIAS(1e-6), .EN(en_reset), .ILOAD(0.0), .IVIN(ivin_reset));
 
     // the load's current falls to zero as VOUT approaches 0 V, as in the benches
     always #0.1 load_dc = iload_dc * ((vout_dc > 0.3) ? 1.0 : (vout_dc > 0.0) ? vout_dc / 0.3 : 0.0);
@@ -54,6 +63,15 @@ module ldo_tb;
             failures++;
         end else begin
             $display("ok   %s: %.6g (expected %.6g)", what, value, expected);
+        end
+    endtask
+
+    task automatic check_unknown(input string what, input real value);
+        if (value == value) begin
+            $display("FAIL %s: %.6g, expected unknown", what, value);
+            failures++;
+        end else begin
+            $display("ok   %s: unknown", what);
         end
     endtask
 
@@ -107,35 +125,61 @@ module ldo_tb;
             failures++;
             expect_unknown = 1;
         end
+        if (reset_known && (vout_reset != vout_reset || ivin_reset != ivin_reset)) begin
+            $display("FAIL unknown output of the reset instance at %0t ns", $time);
+            failures++;
+            reset_known = 0;
+        end
     end
 
     initial begin : run
         real expected, peak, t_peak, t_ten;
         failures = 0;
         expect_unknown = 0;
+        reset_known = 0;
         vin_dc = VIN0;
+        ibias_dc = 1e-6;
         en_dc = 1;
         en_on = 1;
+        en_reset = 1'bx;
         iload_dc = IP1 - VOUT1 / RDIV;
 
         // step instances settle at the heavy-load point
         iload_s0 = IP3 - VOUT1 / RDIV;
         iload_s1 = IP3 - VOUT1 / RDIV;
 
-        // DC at the light and the heavy load, two supplies
-        #10000;
-        check("DC light load, 1.80 V", vout_dc, VOUT1, 0.2e-3);
-        vin_dc = VIN0 + 0.15;
-        #10000;
-        check("DC light load, 1.95 V", vout_dc, VOUT1 + CIN1 * 0.15, 0.2e-3);
-        expected = VOUT1 - (EAO3 - EAO1) / A03;
-        vin_dc = VIN0;
-        iload_dc = IP3 - expected / RDIV;
-        #10000;
-        check("DC heavy load, 1.80 V", vout_dc, expected, 0.2e-3);
-        vin_dc = VIN0 + 0.15;
-        #10000;
-        check("DC heavy load, 1.95 V", vout_dc, expected + CIN3 * 0.15, 0.2e-3);
+        // the reset instance runs EN from X to 0 to 1 beside the DC checks
+        fork
+            begin
+                #100;
+                check_unknown("VOUT while EN is unknown from time zero", vout_reset);
+                check_unknown("VIN current while EN is unknown from time zero", ivin_reset);
+                en_reset = 0;
+                #1000;
+                reset_known = 1;
+                check("VOUT after EN falls from unknown (V)", vout_reset, 0.0, 1e-6);
+                check("VIN current after EN falls from unknown (A)", ivin_reset, IOFF, 1e-12);
+                en_reset = 1;
+                #(12 * TAUSS * 1e9);
+                check("VOUT after EN rises from the reset (V)", vout_reset, VOUT1, 0.01 * VOUT1);
+            end
+            begin
+                // DC at the light and the heavy load, two supplies
+                #10000;
+                check("DC light load, 1.80 V", vout_dc, VOUT1, 0.2e-3);
+                vin_dc = VIN0 + 0.15;
+                #10000;
+                check("DC light load, 1.95 V", vout_dc, VOUT1 + CIN1 * 0.15, 0.2e-3);
+                expected = VOUT1 - (EAO3 - EAO1) / A03;
+                vin_dc = VIN0;
+                iload_dc = IP3 - expected / RDIV;
+                #20000;
+                check("DC heavy load, 1.80 V", vout_dc, expected, 0.2e-3);
+                vin_dc = VIN0 + 0.15;
+                #20000;
+                check("DC heavy load, 1.95 V", vout_dc, expected + CIN3 * 0.15, 0.2e-3);
+            end
+        join
 
         // small load step without and with the bulk term
         measure_steps;
@@ -162,16 +206,28 @@ module ldo_tb;
         #(10 * TAUSS * 1e9);
         check("VOUT settled after EN (V)", vout_dc, VOUT1, 0.01 * VOUT1);
 
-        // an unknown enable gives an unknown output
+        // an unknown enable gives an unknown output, and EN low clears it
         expect_unknown = 1;
         en_dc = 1'bx;
         #100;
-        if (vout_dc == vout_dc) begin
-            $display("FAIL unknown EN left VOUT at %.6g", vout_dc);
-            failures++;
-        end else begin
-            $display("ok   unknown EN gives an unknown VOUT");
-        end
+        check_unknown("VOUT while EN is unknown", vout_dc);
+        en_dc = 0;
+        #100;
+        expect_unknown = 0;
+        check("VOUT after EN falls from unknown (V)", vout_dc, 0.0, 1e-6);
+        check("VIN current after EN falls from unknown (A)", ivin_dc, IOFF, 1e-12);
+        en_dc = 1;
+        #(8 * TAUSS * 1e9);
+        check("VOUT after EN rises again (V)", vout_dc, VOUT1, 0.01 * VOUT1);
+
+        // an unknown bias current gives an unknown output, not regulation
+        expect_unknown = 1;
+        ibias_dc = 0.0 / 0.0;
+        #100;
+        check_unknown("VOUT while IBIAS is unknown", vout_dc);
+        check_unknown("VIN current while IBIAS is unknown", ivin_dc);
+        #1000;
+        check_unknown("VOUT 1 us into an unknown IBIAS", vout_dc);
 
         if (failures == 0) begin
             $display("PASS");
