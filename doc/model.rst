@@ -8,6 +8,9 @@ from VOUT (a real variable carries a value one way only, so the load cannot
 pull it). IVIN gives the current drawn from VIN. It runs in Icarus
 (`iverilog -g2012`) with a fixed time step DT of 0.2 ns. Every parameter comes
 from block runs of the transistors at one corner, written by model/params.tcl.
+The defaults are the tt values in model/ldo_defaults.svh, which ldo.sv includes
+by its path from the project's root, so a chip simulation compiles it with that
+root on the include path (`iverilog -I obeldo`, or `+incdir+obeldo` elsewhere).
 
 The loop in equations
 ---------------------
@@ -45,8 +48,16 @@ A chip-level bench must tie VSNS to VOUT, because the divider's current is taken
 from VOUT. When EN is low the pass current is zero, EAO and the internal
 reference are held at zero and NW is clamped to VIN, and when EN is high at time
 zero the model starts at its light-load operating point instead of running the
-start-up. An unknown EN, or a NaN on a real input, makes VOUT and IVIN NaN.
-Below 0.5 uA of IBIAS the model is off.
+start-up. Below 0.5 uA of IBIAS the model is off.
+
+An unknown EN, a NaN on IBIAS, or a NaN on any other real input makes VOUT and
+IVIN NaN while it lasts (VSNS counts only while the model is on, because it is
+tied to VOUT). Once EN is low and IBIAS is known, the model is in its off state
+with a NaN on VOUT cleared to 0 V, and EN high then runs the soft start as
+usual. A chip's reset, which takes EN from X to 0 to 1, therefore gives an
+unknown VOUT, then the off state, then a normal start. An EN that goes straight
+from X to 1 during a run leaves VOUT NaN until EN is next low, because the model
+cannot know where the loop stood.
 
 The VOUT node is integrated semi-implicitly. The conductance through which the
 pass current answers VOUT within one step (lambda, the well and PG's coupling)
@@ -94,6 +105,17 @@ surroundings) and the transistors' load step on the same extraction
 edges' relative differences in peak deviation, with the model's undershoot_mv,
 overshoot_mv and bulk_gain_ms.
 
+The row bulk_assist and its planted fault need only AW and the full-load GMB3,
+so they have a short bench of their own, `bulk` (model/bulk.tcl). It runs
+bench/model_well.spice at 1 mA and bench/model_ac.spice at 20 mA through the same
+procedures of model/params.tcl, and prints bulk_gain_ms = 1e3 x AW x GMB3 from
+the procedure that the model bench uses too. The well's run stops at 2.1 us,
+just after the VOUT step, and its time steps up to there are those of the whole
+run, so AW is the same. GMB3 does not depend on the node capacitance, so the AC
+run takes its own at 20 mA and the light-load run is left out. At tt the bench
+took 2 min 11 s on one core, against 7 min 27 s for the model bench run beside
+it, and 22 s on the design with the planted fault below.
+
 Agreement
 ---------
 
@@ -112,45 +134,32 @@ ff_cold   192 mV       184 mV       249 mV       244 mV       4.7 %       20.1 m
 
 With C1's well plates returned to VSS (the planted fault
 tests/faults/pass_c1_on_vss.patch, run once at tt with `signoff sim`), the bulk
-gain falls from 20.4 mS to 5.6 mS and the transistors' undershoot grows from 244 mV to 437 mV (the model gives 459 mV, 8.3 % apart).
-The row bulk_assist (at least 10 mS) catches it in the sign-off run's fault
-check.
+gain falls from 20.4 mS to 5.6 mS and the transistors' undershoot grows from 244
+mV to 437 mV (the model gives 459 mV, 8.3 % apart). The row bulk_assist (at
+least 10 mS) catches it in the sign-off run's fault check, where the bulk bench
+gives 5.60 mS at tt (AW 0.219 and GMB3 25.5 mS).
 
 The model's undershoot is a little deeper than the transistors' at every corner,
-and its overshoot is smaller only at ff_hot. model/ldo_tb.sv (`make model-test`, part of `make test`)
-checks the model against answers that follow from its own equations: the DC
-output at two loads and two supplies, a small load step's peak and recovery
-with and without the bulk term against the two-pole answer, and the soft start,
-the disabled current and an unknown enable.
+and its overshoot is smaller only at ff_hot. model/ldo_tb.sv (`make model-test`,
+part of `make test`) checks the model with its defaults against answers that
+follow from its own equations: the DC output at two loads and two supplies, a
+small load step's peak and recovery with and without the bulk term against the
+two-pole answer, the soft start and the disabled current. It also runs EN from X
+to 0 to 1, from time zero and during a run, and checks that VOUT is unknown,
+then off, then regulating, and that an unknown IBIAS gives an unknown VOUT.
 
 Parameters at tt
 ----------------
 
-From the same sign-off run (build/signoff/ldo/spec/model/tt/ldo_params.txt).
-IQ leaves out the divider's current, which IP holds.
-Each corner's run writes its own file, which a chip simulation includes as the
-model's parameter list (ldo_params.svh beside it).
+These are the model's defaults. `make model-defaults` runs the model bench at tt
+(as `make model-params` does), and model/params.tcl turns that run's
+ldo_params.svh into model/ldo_defaults.svh and into the tables below
+(doc/model_params.inc). Both files are committed, and the target is rerun
+whenever the design changes. IP holds the divider's current and IQ leaves it out.
+Each corner's run of the model bench writes its own ldo_params.svh, which a chip
+simulation at that corner passes to the model as its parameter list.
 
-==========================  ===========  ===========  ===========
-Parameter                   100 uA       1 mA         20 mA
-==========================  ===========  ===========  ===========
-Pass current IP             116.2 uA     1.016 mA     20.02 mA
-EAO                         0.791 V      0.815 V      0.881 V
-VSG                         0.674 V      0.813 V      1.082 V
-Driver gain DRV             5.55         5.83         2.68
-PG pole FPG                 1.81 MHz     1.57 MHz     3.63 MHz
-PG share of VOUT KGD        0.46         0.35         0.28
-gm of MP                    1.76 mS      15.5 mS      126 mS
-gds of MP                   0.101 mS     0.845 mS     11.4 mS
-gmb of MP                   0.477 mS     3.81 mS      25.5 mS
-Amplifier DC gain A0        37.4         34.8         27.3
-VIN term CIN                0.0266       0.0275       0.0312
-Ground current IQ, no div. 43.9 uA      46.6 uA      54.8 uA
-==========================  ===========  ===========  ===========
-
-The rest are single values: KI 4.35e+05 /s, KP 0.142, FCC 4.33 MHz,
-CNODE 42.2 pF, RDIV 86.6 kOhm, AW 0.800, AI 0.179, TAUW 2.63 us,
-TAUSS 2.23 us, IOFF 1.09 nA, VOUT1 1.4013 V and VIN0 1.7999 V.
+.. include:: model_params.inc
 
 What the model leaves out
 -------------------------
