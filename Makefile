@@ -65,7 +65,7 @@ test: netlist model-test docs
 DOC_PYTHON ?= $(firstword $(foreach python,python3 /usr/bin/python3,$(if $(shell $(python) -c 'import docutils' 2>/dev/null && echo yes),$(python))))
 docs:
 	@test -n "$(DOC_PYTHON)" || { echo "error: no python3 with docutils (Debian python3-docutils)"; exit 1; }
-	$(DOC_PYTHON) scripts/check_doc.py doc/*.rst
+	$(DOC_PYTHON) scripts/check_doc.py doc/*.rst doc/attempts/*.rst
 
 # The model's self-checking testbench in Icarus. The model includes its
 # defaults by their path from the project's root.

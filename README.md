@@ -71,13 +71,13 @@ cell's symbol, and `make lef` writes build/lef/ldo.lef from the layout script.
 ## Running it
 
 The machine needs the SKY130 PDK under `$PDK_ROOT` (sky130A), xschem, ngspice 45,
-Magic 8.3, Tcl 8.6, Icarus Verilog and make, and the sign-off command `signoff`, which the
+Magic 8.3, Tcl 8.6, Icarus Verilog, make and Python 3 with docutils (Debian python3-docutils), and the sign-off command `signoff`, which the
 project needs for every figure above and does not contain. Only a run whose last
 line reads SIGNOFF PASS is signed off.
 
 ```
 make function    # netlists the leaf cells, draws the layout, then runs the function testbench at tt on the extraction
-make test        # netlists the leaf cells, runs the model's testbench in Icarus, then the Tcl test suites
+make test        # netlists the leaf cells, runs the model's testbench in Icarus, builds every document with docutils, then runs the Tcl test suites
 ```
 
 `make layout` runs layout/ldo.tcl in batch Magic and writes build/layout/ldo.gds.
@@ -102,7 +102,7 @@ The ports, their ranges and the integration notes are in the datasheet.
 | spice/ | top cell ldo.spice, and the extracted wiring of the loop's nets for the stability testbench |
 | layout/ | ldo.tcl, the Magic script that draws every leaf and the top cell |
 | bench/ | ngspice testbenches, and the model bench's block runs (model_*.spice) |
-| model/ | ldo.sv, its testbenches, the parameter script params.tcl and the model bench bench.tcl |
+| model/ | ldo.sv, its testbenches, the parameter script params.tcl, the default tt parameters ldo_defaults.svh that it writes, the model bench bench.tcl and the bulk-assist bench bulk.tcl |
 | scripts/ | Tcl waveform measurements used by the testbenches, and the plot scripts |
 | signoff/ | sign-off configurations (ldo.toml for every row, ldo_layout.toml for DRC and LVS), the locked limits, the pending list, and the crossings configuration under crossings/ |
 | tests/ | tcltest suites, test cases and planted faults |
