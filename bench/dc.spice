@@ -10,7 +10,10 @@ xdut vin 0 vout vout vref ibias en ldo
 vctl ctl 0 0
 bload vout 0 i = v(ctl) * min(1, max(v(vout), 0) / 0.3)
 
-.dc vctl 0 20m 0.25m
+* 1 mA steps: the figures of 0.25 mA steps to 4 uV, at the five corners and in
+* 30 mismatch samples at each (schematic), because VOUT and the amplifier's
+* voltages are monotonic in the load, and the extraction takes 4 s a point
+.dc vctl 0 20m 1m
 .meas dc vout_min_v min v(vout)
 .meas dc vout_max_v max v(vout)
 
