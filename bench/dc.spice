@@ -12,7 +12,8 @@ bload vout 0 i = v(ctl) * min(1, max(v(vout), 0) / 0.3)
 
 * 1 mA steps: the figures of 0.25 mA steps to 4 uV, at the five corners and in
 * 30 mismatch samples at each (schematic), because VOUT and the amplifier's
-* voltages are monotonic in the load, and the extraction takes 4 s a point
+* voltages are monotonic in the load, and each point of the extraction takes
+* about half a second
 .dc vctl 0 20m 1m
 .meas dc vout_min_v min v(vout)
 .meas dc vout_max_v max v(vout)

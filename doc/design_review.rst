@@ -276,3 +276,108 @@ Review of the loop revision
        no-load margin at ss_cold.
      - ground_current
      - passed
+
+Review of the drawn regulator
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 24
+     - The dc testbench measured the pair's drain-source voltage from the tail,
+       one degeneration resistor below the pair's sources.
+     - low
+     - bench/dc.spice measures n1 - s1 and n2 - s2. The row's figure is still
+       the tail's, 0.142 V at ss_cold and 1.65 V, and the pair keeps at least
+       0.145 V (ff_cold), so the circuit needed no change.
+     - ea_headroom
+     - @@24
+   * - 25
+     - vout_max_mismatch is met by the draw, not by the design (12.4 mV one
+       sigma, the limit 1.8 sigma above the nominal output).
+     - high
+     - Four recorded attempts on the spread, doc/attempts/accuracy_1.rst to
+       accuracy_4.rst. The best reached 4.8 mV on the schematic but lost the
+       margin at 1 mA and 20 mA. The design is unchanged and both rows stand
+       in signoff/pending's reasons with one sigma reported.
+     - vout_min_mismatch, vout_max_mismatch
+     - @@25
+   * - 26
+     - After the falling step at ff_hot NW rises 0.35 V above VIN and forward
+       biases the well clamp MC's drain junction, which no row read.
+     - low
+     - The step testbench's replica holds MC's drain junction beside MP's
+       source junction, prints the largest V(NW) - V(VIN) (nw_over_vin_v) and
+       each junction's current, and judges their sum.
+     - well_junction
+     - @@26
+   * - 27
+     - The model stayed NaN once EN had been unknown, and read a NaN IBIAS as
+       enabled.
+     - medium
+     - The off state clears VOUT, an unknown IBIAS gives an unknown output, and
+       model/ldo_tb.sv checks EN going X, 0, 1 (from time zero and during a
+       run) and an unknown IBIAS.
+     - model/ldo_tb.sv (make test)
+     - passed
+   * - 28
+     - The model's defaults disagreed with doc/model.rst, and the testbench held
+       a third copy.
+     - low
+     - model/ldo_defaults.svh and doc/model_params.inc are both written by
+       model/params.tcl from one tt run (make model-defaults). ldo.sv and
+       ldo_tb.sv take the defaults from the first, doc/model.rst includes the
+       second, and tests/model_defaults.test checks that they agree.
+     - tests/model_defaults.test
+     - passed
+   * - 29
+     - doc/datasheet.rst and doc/model.rst did not build with docutils.
+     - medium
+     - Both tables mended. make test builds every document in doc/ and
+       doc/attempts/ with docutils and fails on any warning
+       (scripts/check_doc.py, with tests/doc_check.test), and .ci/run installs
+       python3-docutils.
+     - make test
+     - passed
+   * - 30
+     - README.md and the datasheet held two differing copies of the results,
+       the settling band was never stated, VREF's current while disabled was
+       misstated, and the datasheet called the corners signed off.
+     - low
+     - The datasheet holds the ports and the full tables, and the README a short
+       results table with a link. The datasheet states the 1 % band (about
+       14 mV), the 90 mismatch samples, VREF's 2.2 uA through R_ss and MS3
+       while EN is low, and that the run ends SIGNOFF OPEN.
+     - reading
+     - done
+   * - 31
+     - A clean clone's CI took 35 minutes, 14 of them in the model-moving fault.
+     - medium
+     - The fault pass_c1_on_vss is judged by a short bulk bench (model/bulk.tcl,
+       the well's step and the loop AC at 20 mA through the model bench's own
+       procedures), which the bulk_assist row now reads. The extraction is
+       solved with KLU.
+     - CI time
+     - @@31
+   * - 32
+     - layout/ldo.tcl was 1,707 lines with three families of helpers and the
+       top cell's pins typed in as numbers.
+     - medium
+     - @@32
+     - DRC, LVS and every extracted row unchanged
+     - @@32s
+   * - 33
+     - The step plot spanned 5 us to 45 us, so neither edge could be read.
+     - low
+     - scripts/plots.tcl draws VOUT, EAO, PG, NW and the load current in a
+       window of 5 us round each edge, at tt (doc/step_tt.png) and ff_hot
+       (doc/step_ff_hot.png).
+     - reading
+     - done
