@@ -30,10 +30,11 @@ build/crossings.txt. It is not part of CI.
      - Three project rows missed, besides both deviations (330 mV and
        459 mV). With no load, EAO sits 9 mV below the point where Md4 leaves
        saturation (row eao_floor asks for at least 0), so the amplifier's
-       smallest drain-source voltage is 91 mV (row ea_headroom asks for
-       0.1 V), and VOUT 25 us after EN falls is 50.2 mV (row vout_disabled asks
-       for at most 50 mV). VOUT stays within 1.412 V to 1.417 V, settling takes
-       2.23 us and 2.27 us, and the smallest margin is 52 deg.
+       smallest drain-source voltage is 91 mV, on Md4 (row ea_headroom asks
+       for 0.1 V), and VOUT 25 us after EN falls is 50.2 mV (row vout_disabled
+       asks for at most 50 mV). VOUT stays within 1.412 V to 1.417 V, settling
+       takes 2.23 us and 2.27 us, the smallest margin is 52 deg, and the well's
+       junctions carry 0.20 uA at the falling step (NW 0.33 V above VIN).
    * - ff_hot_low_supply
      - ff, 1.65 V, 105 C, low, high
      - Settling after the falling step takes 3.06 us against 3 us, besides
@@ -56,5 +57,16 @@ clamp, which mended the falling-step settling at ff_hot (doc/failures.rst),
 does not help here (3.03 us before it, 3.06 us after). These misses stand
 in signoff/pending as two crossing rows.
 
-Figures are from `make crossings` on the design of commit 22f3c4b (the hvt
-well clamp), build/crossings.txt.
+Three attempts were recorded for each of the two crossings, each with its hand
+calculation and its figures at the five sign-off corners on the schematic:
+doc/attempts/crossing_res_1.rst to crossing_res_3.rst for ff_res_high_cap_low
+(a longer Mb1 lifts EAO's floor but costs settling, line and accuracy at the
+sign-off corners, and an active discharge of VOUT mends vout_disabled), and
+doc/attempts/crossing_supply_1.rst to crossing_supply_3.rst for
+ff_hot_low_supply (a smaller C_EAO mends the settling but takes the margin under
+the design's 46 deg, and a faster PG node made it longer). None was kept.
+
+Figures are from `make crossings` at commit 27688a3, build/crossings.txt, which
+gives the same figures as the run on the design of commit 22f3c4b. Since then
+the pair's drain-source voltage is measured from its sources and the step
+testbench reads the well clamp's junction too, and the design has not changed.
