@@ -1,56 +1,72 @@
 # obeldo layout: the leaf cells and the top cell ldo
 
+# Shared procedures
+
 proc paint_box {layer x1 y1 x2 y2} {
-    set xa [expr {min($x1, $x2)}]
-    set xb [expr {max($x1, $x2)}]
-    set ya [expr {min($y1, $y2)}]
-    set yb [expr {max($y1, $y2)}]
-    box values [format %.3fum $xa] [format %.3fum $ya] [format %.3fum $xb] [format %.3fum $yb]
+    box values [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
+        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
     paint $layer
 }
 
-proc place_device {type name x y params} {
-    box values 0 0 0 0
-    magic::gencell sky130::$type $name {*}$params
-    units microns
-    select cell $name
-    move to [format %.3fum $x] [format %.3fum $y]
-    select cell $name
-    set bbox [box values]
-    select clear
-    return $bbox
+# Round to Magic's 5 nm grid, so that a via keeps its full size.
+proc on_grid {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+# Via stack centred on x y, with pads and cuts of the given half widths
+proc via {cuts x y {pad {}} {cut {}}} {
+    set x [on_grid $x]
+    set y [on_grid $y]
+    foreach name $cuts {
+        lassign [dict get {via1 {metal1 metal2 0.16 0.13} via2 {metal2 metal3 0.3 0.2}
+            via3 {metal3 metal4 0.3 0.2}} $name] lower upper half size
+        if {$pad ne ""} {set half $pad}
+        if {$cut ne ""} {set size $cut}
+        foreach layer [list $lower $upper] {
+            paint_box $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        }
+        paint_box $name [expr {$x - $size}] [expr {$y - $size}] [expr {$x + $size}] [expr {$y + $size}]
+    }
+}
+
+# Straight wire between two points, carried on by end past each of them
+proc wire {layer width x1 y1 x2 y2 {end 0}} {
+    set half [expr {$width / 2.0}]
+    lassign [expr {$x1 == $x2 ? "$half $end" : "$end $half"}] dx dy
+    paint_box $layer [expr {min($x1, $x2) - $dx}] [expr {min($y1, $y2) - $dy}] \
+        [expr {max($x1, $x2) + $dx}] [expr {max($y1, $y2) + $dy}]
 }
 
 proc port_label {name layer x1 y1 x2 y2 index} {
     paint_box $layer $x1 $y1 $x2 $y2
     label $name c $layer
     port make $index
+    return [list $x1 $y1 $x2 $y2]
 }
 
-# Bias, cascode bias and reference soft start ldo_bias
-
-# Local wiring helpers
-
-proc bias_via {x y} {
-    paint_box metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    paint_box metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    paint_box via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc bias_track {y x1 x2} {
-    paint_box metal1 [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {$y + 0.2}]
-}
-
-# Met2 from a terminal at (x, y) to a met1 track at height to
-proc bias_drop {x y to} {
-    paint_box metal2 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $to
-    bias_via $x $to
-}
-
-proc bias_place_turned {type name x y params} {
-    place_device $type $name $x $y $params
+# Kit device or leaf cell with its lower-left corner at x y (its centre for
+# turn centre), turned if asked. Returns its bounding box.
+proc place {cell name x y {params {}} {turn {}}} {
+    box values 0 0 0 0
+    if {[string match sky130_* $cell]} {
+        magic::gencell sky130::$cell $name {*}$params
+    } else {
+        getcell $cell
+        identify $name
+    }
+    units microns
     select cell $name
-    rotate 90
+    switch $turn {
+        rotate {rotate 90}
+        clockwise {clockwise 90}
+        flip {upsidedown}
+        mirror {sideways}
+        centre {
+            lassign [box values] x1 y1 x2 y2
+            set x [expr {$x - ($x2 - $x1) / 2.0}]
+            set y [expr {$y - ($y2 - $y1) / 2.0}]
+        }
+    }
     move to [format %.3fum $x] [format %.3fum $y]
     select cell $name
     set bbox [box values]
@@ -58,54 +74,173 @@ proc bias_place_turned {type name x y params} {
     return $bbox
 }
 
-# The kit draws a MOS with guard 0 symmetric about its center
-proc bias_place_mos {type name cx cy params} {
-    lassign [place_device $type $name 0 0 $params] x1 y1 x2 y2
-    select cell $name
-    move to [format %.3fum [expr {$cx - ($x2 - $x1) / 2.0}]] [format %.3fum [expr {$cy - ($y2 - $y1) / 2.0}]]
-    select clear
-    return [list $cx $cy [dict get $params l] [dict get $params w]]
+# MOS geometry of the kit's generator
+# Fingers sit l + 0.29 apart, and those shorter than 0.19 um at the pitch of
+# 0.19 um ones. Turned clockwise, the fingers run across the cell. The guard
+# ring's centre line is 0.265 inside the box, and on the side without gate
+# contacts the diffusion ends 0.475 from the ring. Gate pads run from 0.165
+# past one strip to 0.165 short of the next, 0.16 (nfet) or 0.205 (pfet) off
+# the diffusion.
+proc mos {type name x y params {turn {}}} {
+    lassign [place $type $name $x $y $params $turn] x1 y1 x2 y2
+    set dev [dict merge {nf 1 topc 1 botc 1} $params]
+    dict with dev {}
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    set ring_bottom [expr {$y1 + 0.265}]
+    set ring_top [expr {$y2 - 0.265}]
+    if {$topc && $botc} {
+        set bottom [expr {$cy - $w / 2.0}]
+        set top [expr {$cy + $w / 2.0}]
+    } elseif {$botc} {
+        set top [expr {$ring_top - 0.475}]
+        set bottom [expr {$top - $w}]
+    } else {
+        set bottom [expr {$ring_bottom + 0.475}]
+        set top [expr {$bottom + $w}]
+    }
+    return [dict merge $dev [dict create x1 $x1 y1 $y1 x2 $x2 y2 $y2 cx $cx cy $cy \
+        centre [expr {$turn eq "clockwise" ? $cy : $cx}] pitch [expr {max($l, 0.19) + 0.29}] \
+        pad [expr {[string match *pfet* $type] ? 0.205 : 0.16}] bottom $bottom top $top \
+        ring_left [expr {$x1 + 0.265}] ring_right [expr {$x2 - 0.265}] \
+        ring_bottom $ring_bottom ring_top $ring_top]]
 }
 
-# Source or drain contact (side -1 left, 1 right), brought out sideways to a via
-proc bias_terminal {device side} {
-    lassign $device cx cy l w
-    set x [expr {$cx + $side * ($l / 2.0 + 0.645)}]
-    paint_box metal1 [expr {$cx + $side * ($l / 2.0 + 0.03)}] [expr {$cy - 0.2}] $x [expr {$cy + 0.2}]
-    bias_via $x $cy
-    return $x
+# Centre of source or drain strip k
+proc strip {dev k} {
+    return [expr {[dict get $dev centre] + ($k - [dict get $dev nf] / 2.0) * [dict get $dev pitch]}]
 }
 
-# Gate contact strip (side 1 top, -1 bottom) with a via at its middle
-proc bias_gate {device side} {
-    lassign $device cx cy l w
-    set y [expr {$cy + $side * ($w / 2.0 + 0.34)}]
-    bias_via $cx $y
-    return $y
+# Gate pad of finger j, as x1 x2 y1 y2, on the side that has gate contacts
+proc gate_pad {dev j} {
+    set x1 [expr {[strip $dev $j] + 0.165}]
+    set x2 [expr {[strip $dev [expr {$j + 1}]] - 0.165}]
+    set pad [dict get $dev pad]
+    if {[dict get $dev botc]} {
+        set edge [dict get $dev bottom]
+        return [list $x1 $x2 [expr {$edge - $pad - 0.23}] [expr {$edge - $pad}]]
+    }
+    set edge [dict get $dev top]
+    return [list $x1 $x2 [expr {$edge + $pad}] [expr {$edge + $pad + 0.23}]]
 }
 
-# Series straps and end exits of a turned res_high_po array
-proc bias_chain {bbox units length first_side exits} {
-    lassign $bbox x1 y1 x2 y2
+# Width of a guarded device, for placing a row before it is drawn
+proc mos_width {l nf} {
+    return [expr {$nf * (max($l, 0.19) + 0.29) + 0.29 + 1.38}]
+}
+
+# Shorted dummy finger: both strips and the gate tied to the guard ring in li
+proc tie_dummy {dev j} {
+    set ym [expr {([dict get $dev bottom] + [dict get $dev top]) / 2.0}]
+    foreach k [list $j [expr {$j + 1}]] {
+        set x [strip $dev $k]
+        if {$k == 0} {
+            paint_box locali [dict get $dev ring_left] [expr {$ym - 0.4}] $x [expr {$ym + 0.4}]
+        } elseif {$k == [dict get $dev nf]} {
+            paint_box locali $x [expr {$ym - 0.4}] [dict get $dev ring_right] [expr {$ym + 0.4}]
+        }
+    }
+    lassign [gate_pad $dev $j] x1 x2 y1 y2
+    set xm [expr {($x1 + $x2) / 2.0}]
+    if {[dict get $dev botc]} {
+        paint_box locali [expr {$xm - 0.3}] [dict get $dev ring_bottom] [expr {$xm + 0.3}] [expr {$y1 + 0.1}]
+    } else {
+        paint_box locali [expr {$xm - 0.3}] [expr {$y2 - 0.1}] [expr {$xm + 0.3}] [dict get $dev ring_top]
+    }
+}
+
+# Resistor array of the kit's res_high_po
+# Units sit their width plus 0.48 um apart, or step apart as separate cells
+# if step is given. The kit draws every unit 0.08 um short at each end, so
+# head is the distance from the array's centre line to the inner end of a
+# unit's contact head. Turned, the units run across the cell.
+proc resistor {type name x y params {turn {}}} {
+    set res [dict merge {nx 1} $params]
+    set units {}
+    if {[dict exists $res step]} {
+        for {set i 0} {$i < [dict get $res nx]} {incr i} {
+            lassign [place $type ${name}_$i [expr {$x + $i * [dict get $res step]}] $y \
+                [dict remove $params nx step]] x1 y1 x2 y2
+            lappend units [expr {($x1 + $x2) / 2.0}]
+        }
+        set x1 $x
+    } else {
+        lassign [place $type $name $x $y $params $turn] x1 y1 x2 y2
+        set pitch [expr {[string map {p .} [lindex [split $type _] end]] + 0.48}]
+        set along [expr {$turn eq "" ? ($x1 + $x2) / 2.0 : ($y1 + $y2) / 2.0}]
+        for {set i 0} {$i < [dict get $res nx]} {incr i} {
+            lappend units [expr {$along + ($i - ([dict get $res nx] - 1) / 2.0) * $pitch}]
+        }
+    }
     set xc [expr {($x1 + $x2) / 2.0}]
     set yc [expr {($y1 + $y2) / 2.0}]
-    set head [expr {$length / 2.0 - 0.08}]
-    set pitch 0.83
-    for {set j 1} {$j < $units} {incr j} {
-        set s [expr {$j % 2 ? -$first_side : $first_side}]
-        set ya [expr {$yc + ($j - 1 - ($units - 1) / 2.0) * $pitch - 0.125}]
-        set yb [expr {$yc + ($j - ($units - 1) / 2.0) * $pitch + 0.125}]
-        paint_box metal1 [expr {$xc + $s * ($head + 0.3)}] $ya [expr {$xc + $s * ($head + 1.9)}] $yb
+    set ring_bottom [expr {$y1 + 0.265}]
+    set ring_top [expr {$y2 - 0.265}]
+    return [dict merge $res [dict create x1 $x1 y1 $y1 x2 $x2 y2 $y2 xc $xc yc $yc \
+        turned [expr {$turn ne ""}] across [expr {$turn eq "" ? $yc : $xc}] units $units \
+        head [expr {[dict get $res l] / 2.0 - 0.08}] \
+        low [list [expr {$ring_bottom + 0.595}] [expr {$ring_bottom + 2.7}]] \
+        high [list [expr {$ring_top - 2.7}] [expr {$ring_top - 0.595}]]]]
+}
+
+# Dummy units at both ends of a guarded array, tied to the ring in li at both heads
+proc tie_end_units {res} {
+    foreach end {low high} {
+        lassign [dict get $res $end] ya yb
+        set ym [expr {($ya + $yb) / 2.0}]
+        paint_box locali [expr {[dict get $res x1] + 0.265}] [expr {$ym - 0.3}] [lindex [dict get $res units] 0] [expr {$ym + 0.3}]
+        paint_box locali [lindex [dict get $res units] end] [expr {$ym - 0.3}] [expr {[dict get $res x2] - 0.265}] [expr {$ym + 0.3}]
     }
-    set ends {}
-    foreach unit [list 0 [expr {$units - 1}]] node [list 0 $units] column $exits {
-        set s [expr {$node % 2 ? -$first_side : $first_side}]
-        set y [expr {$yc + ($unit - ($units - 1) / 2.0) * $pitch}]
-        paint_box metal1 [expr {$xc + $s * ($head + 0.3)}] [expr {$y - 0.125}] $column [expr {$y + 0.125}]
-        bias_via $column $y
-        lappend ends $y
+}
+
+# Band between lo and hi beyond the heads at end side (1 upper or right, -1
+# lower or left) and between positions a and b along the array, as x1 y1 x2 y2
+proc head_band {res side lo hi a b} {
+    set across [dict get $res across]
+    set head [dict get $res head]
+    set c1 [expr {$across + $side * ($head + $lo)}]
+    set c2 [expr {$across + $side * ($head + $hi)}]
+    if {[dict get $res turned]} {
+        return [list $c1 $a $c2 $b]
     }
-    return $ends
+    return [list $a $c1 $b $c2]
+}
+
+# Units first to last, every step-th, in series, joined at alternate ends
+# from side on. Each join reaches past the unit centres by reach. Returns the
+# sides of the two free ends.
+proc chain {res first last step side layer lo hi reach} {
+    set units [dict get $res units]
+    set start $side
+    for {set i $first} {$i < $last} {incr i $step} {
+        set a [expr {[lindex $units $i] - $reach}]
+        set b [expr {[lindex $units [expr {$i + $step}]] + $reach}]
+        paint_box $layer {*}[head_band $res $side $lo $hi $a $b]
+        set side [expr {-$side}]
+    }
+    return [list [expr {-$start}] $side]
+}
+
+proc write_cell {name} {
+    select top cell
+    file mkdir build/layout
+    gds write build/layout/$name.gds
+}
+
+proc place_device {type name x y params} {
+    return [place $type $name $x $y $params]
+}
+
+# Bias, cascode bias and reference soft start ldo_bias
+
+# Source or drain strip of a one-finger device (side -1 left, 1 right),
+# brought out sideways to a via. Returns the via's x.
+proc terminal {dev side pad} {
+    set x [strip $dev [expr {$side > 0}]]
+    set y [dict get $dev cy]
+    paint_box metal1 [expr {$x - $side * 0.115}] [expr {$y - 0.2}] [expr {$x + $side * 0.5}] [expr {$y + 0.2}]
+    via via1 [expr {$x + $side * 0.5}] $y $pad
+    return [expr {$x + $side * 0.5}]
 }
 
 proc draw_ldo_bias {} {
@@ -135,6 +270,7 @@ proc draw_ldo_bias {} {
     set pfet sky130_fd_pr__pfet_01v8
     set plvt sky130_fd_pr__pfet_01v8_lvt
     set rail 2.0
+    set pad 0.2
 
     load ldo_bias
     units microns
@@ -142,21 +278,35 @@ proc draw_ldo_bias {} {
     # Soft-start and level-shift resistors
     # Both arrays lie on their side above the VSS rail, and their rings
     # carry VSS on met1 along the long edges.
-    set soft [bias_place_turned sky130_fd_pr__res_high_po_0p35 soft 3.5 [expr {$rail - 0.3}] \
-        [list l $soft_l nx $soft_units m 1 viagl 100 viagr 100]]
-    set soft_top [lindex $soft 3]
-    set shift_x 6.0
-    set shift [bias_place_turned sky130_fd_pr__res_high_po_0p35 shift $shift_x $soft_top \
-        [list l $shift_l nx $shift_units m 1 viagl 100 viagr 100]]
-    lassign $shift shift_x1 - shift_x2 shift_top
+    set soft [resistor sky130_fd_pr__res_high_po_0p35 soft 3.5 [expr {$rail - 0.3}] \
+        [list l $soft_l nx $soft_units m 1 viagl 100 viagr 100] rotate]
+    set soft_top [dict get $soft y2]
+    set shift [resistor sky130_fd_pr__res_high_po_0p35 shift 6.0 $soft_top \
+        [list l $shift_l nx $shift_units m 1 viagl 100 viagr 100] rotate]
+    dict with shift {
+        set shift_x1 $x1
+        set shift_x2 $x2
+        set shift_top $y2
+    }
     paint_box metal1 $shift_x1 [expr {$soft_top - 0.38}] $shift_x2 [expr {$soft_top + 0.38}]
 
+    # Resistor ends, brought out to columns beside the arrays
     set vrefi_x 1.2
     set vref_x 2.4
     set csr_x [expr {$shift_x1 - 0.6}]
     set xr_x [expr {$shift_x2 + 0.6}]
-    lassign [bias_chain $soft $soft_units $soft_l -1 [list $vref_x $vrefi_x]] vref_end vrefi_end
-    lassign [bias_chain $shift $shift_units $shift_l 1 [list $xr_x $csr_x]] xr_end csr_end
+    foreach res [list $soft $shift] side {1 -1} columns [list [list $vref_x $vrefi_x] [list $xr_x $csr_x]] {
+        set last [expr {[dict get $res nx] - 1}]
+        set sides [chain $res 0 $last 1 $side metal1 0.3 1.9 0.125]
+        foreach unit [list 0 $last] side $sides column $columns {
+            set y [lindex [dict get $res units] $unit]
+            paint_box metal1 [expr {[dict get $res across] + $side * ([dict get $res head] + 0.3)}] \
+                [expr {$y - 0.125}] $column [expr {$y + 0.125}]
+            via via1 $column $y $pad
+            lappend ends $y
+        }
+    }
+    lassign $ends vref_end vrefi_end xr_end csr_end
 
     # Tracks below and above the NMOS row
     set vss_y [expr {$shift_top - 0.09}]
@@ -187,192 +337,159 @@ proc draw_ldo_bias {} {
     set pitch [expr {$mirror_l + 2.5}]
     set cascode_offset [expr {($mirror_l + $cascode_l) / 2.0 + 1.29}]
     set x 36.0
-    set mirror_params [list l $mirror_l w $mirror_w nf 1 guard 0]
-    set cascode_params [list l $cascode_l w $mirror_w nf 1 guard 0]
     set pm2 {}
     set pb_points {}
     set nc_points {}
     set vin_points {}
     foreach name $order {
-        set m [bias_place_mos $plvt $name $x $mirror_y $mirror_params]
+        set m [mos $plvt $name $x $mirror_y [list l $mirror_l w $mirror_w nf 1 guard 0] centre]
         if {[string match dummy* $name]} {
-            lappend vin_points [list $x [bias_gate $m 1]]
+            set gate [expr {[dict get $m top] + 0.34}]
+            via via1 $x $gate $pad
+            lappend vin_points [list $x $gate]
             foreach side {-1 1} {
-                lappend vin_points [list [bias_terminal $m $side] $mirror_y]
+                lappend vin_points [list [terminal $m $side $pad] $mirror_y]
             }
         } else {
-            lappend vin_points [list [bias_terminal $m -1] $mirror_y]
-            set drain [bias_terminal $m 1]
+            lappend vin_points [list [terminal $m -1 $pad] $mirror_y]
+            set drain [terminal $m 1 $pad]
             paint_box metal1 [expr {$x - 0.2}] $pb_y [expr {$x + 0.2}] [expr {$mirror_y - $mirror_w / 2.0 - 0.3}]
             lappend pb_points $x
-            set c [bias_place_mos $plvt ${name}C [expr {$x + $cascode_offset}] $cascode_y $cascode_params]
-            bias_terminal $c -1
+            set xc [expr {$x + $cascode_offset}]
+            set c [mos $plvt ${name}C $xc $cascode_y [list l $cascode_l w $mirror_w nf 1 guard 0] centre]
+            terminal $c -1 $pad
             paint_box metal2 [expr {$drain - 0.2}] $cascode_y [expr {$drain + 0.2}] $mirror_y
-            bias_drop [expr {$x + $cascode_offset}] [bias_gate $c 1] $pb_y
-            lappend pb_points [expr {$x + $cascode_offset}]
-            set out [bias_terminal $c 1]
+            set gate [expr {[dict get $c top] + 0.34}]
+            via via1 $xc $gate $pad
+            wire metal2 0.4 $xc $gate $xc $pb_y
+            via via1 $xc $pb_y $pad
+            lappend pb_points $xc
+            set out [terminal $c 1 $pad]
             if {$name eq "MP1"} {
-                bias_drop $out $cascode_y $pb_y
-                set left_out [expr {$x - $pitch + $cascode_offset + $cascode_l / 2.0 + 0.645}]
+                wire metal2 0.4 $out $cascode_y $out $pb_y
+                via via1 $out $pb_y $pad
                 set pb_free [expr {($left_out + $drain) / 2.0}]
             } else {
-                bias_via $drain $pm_y
+                via via1 $drain $pm_y $pad
                 lappend pm2 $drain
-                bias_drop $out $cascode_y $nc_y
+                wire metal2 0.4 $out $cascode_y $out $nc_y
+                via via1 $out $nc_y $pad
                 lappend nc_points $out
             }
+            set left_out $out
         }
         set x [expr {$x + $pitch}]
     }
-    bias_track $pm_y [lindex $pm2 0] [lindex $pm2 end]
+    wire metal1 0.4 [lindex $pm2 0] $pm_y [lindex $pm2 end] $pm_y 0.2
 
     # Mirror-off and EN inverter PMOS
     set x [expr {$x - $pitch + $mirror_l / 2.0 + 3.5}]
     set switch_params [list l $switch_l w $switch_w nf 1 guard 0]
-    set ms4 [bias_place_mos $pfet MS4 $x $mirror_y $switch_params]
-    lappend vin_points [list [bias_terminal $ms4 -1] $mirror_y]
-    set ms4_drain [bias_terminal $ms4 1]
-    bias_drop $ms4_drain $mirror_y $pb_y
-    bias_drop $x [bias_gate $ms4 -1] $en_y
     set en_right $x
-    set x [expr {$x + 4.5}]
-    set mip [bias_place_mos $pfet MIP $x $mirror_y $switch_params]
-    lappend vin_points [list [bias_terminal $mip -1] $mirror_y]
-    bias_drop [bias_terminal $mip 1] $mirror_y $enb_y
-    bias_drop $x [bias_gate $mip -1] $en_y
-    set enb_right [expr {$x + $switch_l / 2.0 + 0.645}]
-    set pmos_right [expr {$x + $switch_l / 2.0 + 0.72}]
-    bias_track $pb_y [lindex $pb_points 0] $ms4_drain
+    foreach name {MS4 MIP} to [list $pb_y $enb_y] {
+        set m [mos $pfet $name $x $mirror_y $switch_params centre]
+        lappend vin_points [list [terminal $m -1 $pad] $mirror_y]
+        set drain [terminal $m 1 $pad]
+        wire metal2 0.4 $drain $mirror_y $drain $to
+        via via1 $drain $to $pad
+        set gate [expr {[dict get $m bottom] - 0.34}]
+        via via1 $x $gate $pad
+        wire metal2 0.4 $x $gate $x $en_y
+        via via1 $x $en_y $pad
+        lappend drains $drain
+        set x [expr {$x + 4.5}]
+    }
+    set enb_right [lindex $drains 1]
+    set pmos_right [expr {[dict get $m cx] + $switch_l / 2.0 + 0.72}]
+    wire metal1 0.4 [lindex $pb_points 0] $pb_y [lindex $drains 0] $pb_y 0.2
 
     # NMOS row, all sitting on one diffusion baseline
-    set vss_points {}
-    set x 8.0
-    set ms3 [bias_place_mos $nfet MS3 $x [expr {$base + $clamp_w / 2.0}] [list l $switch_l w $clamp_w nf 1 guard 0]]
-    bias_drop [bias_terminal $ms3 1] [lindex $ms3 1] $vrefi_y
-    lappend vss_points [list [bias_terminal $ms3 -1] [lindex $ms3 1]]
-    bias_drop $x [bias_gate $ms3 1] $enb_y
-    set ms3_drain [expr {$x + $switch_l / 2.0 + 0.645}]
-
-    set x 12.0
-    set min [bias_place_mos $nfet MIN $x [expr {$base + $inverter_w / 2.0}] [list l $switch_l w $inverter_w nf 1 guard 0]]
-    lappend vss_points [list [bias_terminal $min -1] [lindex $min 1]]
-    bias_drop [bias_terminal $min 1] [lindex $min 1] $enb_y
-    bias_drop $x [bias_gate $min 1] $en_y
-
-    set switch_y [expr {$base + $switch_w / 2.0}]
-    set x 16.0
-    set ms2 [bias_place_mos $nfet MS2 $x $switch_y $switch_params]
-    lappend vss_points [list [bias_terminal $ms2 -1] $switch_y]
-    bias_drop [bias_terminal $ms2 1] $switch_y $nc_y
-    bias_drop $x [bias_gate $ms2 1] $enb_y
-    lappend nc_points [expr {$x + $switch_l / 2.0 + 0.645}]
-
-    set x 20.0
-    set ms1 [bias_place_mos $nfet MS1 $x $switch_y $switch_params]
-    lappend vss_points [list [bias_terminal $ms1 -1] $switch_y]
-    bias_drop [bias_terminal $ms1 1] $switch_y $nb_y
-    bias_drop $x [bias_gate $ms1 1] $enb_y
-
-    set x 24.0
-    set mnp [bias_place_mos $nfet MNP $x $switch_y $switch_params]
-    bias_drop [bias_terminal $mnp -1] $switch_y $nb_y
-    bias_drop [bias_terminal $mnp 1] $switch_y $ibias_y
-    bias_drop $x [bias_gate $mnp 1] $en_y
+    # Each row gives source, drain, the gate's side and the gate's track.
+    set rows [list \
+        MS3 8.0 $switch_l $clamp_w VSS $vrefi_y 1 $enb_y \
+        MIN 12.0 $switch_l $inverter_w VSS $enb_y 1 $en_y \
+        MS2 16.0 $switch_l $switch_w VSS $nc_y 1 $enb_y \
+        MS1 20.0 $switch_l $switch_w VSS $nb_y 1 $enb_y \
+        MNP 24.0 $switch_l $switch_w $nb_y $ibias_y 1 $en_y]
 
     # MN0 and MN1 between two dummies, drawn exactly alike
-    set tail_y [expr {$base + $tail_w / 2.0}]
-    set tail_params [list l $tail_l w $tail_w nf 1 guard 0]
     set x 30.0
-    foreach name {MN_dummy MN0 MN1 MN_dummy_end} {
-        set m [bias_place_mos $nfet $name $x $tail_y $tail_params]
-        lappend vss_points [list [bias_terminal $m -1] $tail_y]
-        set drain [bias_terminal $m 1]
-        switch $name {
-            MN0 {
-                bias_drop $drain $tail_y $ibias_y
-                bias_drop $x [bias_gate $m 1] $ibias_y
-                set ibias_right $drain
-            }
-            MN1 {
-                bias_drop $drain $tail_y $csr_y
-                bias_drop $x [bias_gate $m 1] $nb_y
-                set nb_right $x
-            }
-            default {
-                lappend vss_points [list $drain $tail_y] [list $x [bias_gate $m -1]]
-            }
-        }
+    foreach {name drain side gate} [list MN_dummy VSS -1 VSS MN0 $ibias_y 1 $ibias_y \
+            MN1 $csr_y 1 $nb_y MN_dummy_end VSS -1 VSS] {
+        lappend rows $name $x $tail_l $tail_w VSS $drain $side $gate
         set x [expr {$x + $tail_l + 2.0}]
     }
 
     # Replica input device and diode
     # MR1's drain climbs to PB between two cascodes, so MR1 is placed from that gap.
     set x [expr {$pb_free - $input_l / 2.0 - 0.645}]
-    set input_y [expr {$base + $input_w / 2.0}]
-    set mr1 [bias_place_mos $nfet MR1 $x $input_y [list l $input_l w $input_w nf 1 guard 0]]
-    set csr_right [bias_terminal $mr1 -1]
-    bias_drop $csr_right $input_y $csr_y
-    bias_drop [bias_terminal $mr1 1] $input_y $pb_y
-    bias_drop $x [bias_gate $mr1 -1] $vref_y
-    set vref_right $x
+    lappend rows MR1 $x $input_l $input_w $csr_y $pb_y -1 $vref_y \
+        MR3 [expr {$x + 9.0}] $replica_l $replica_w $csr_y $nc_y 1 $nc_y
 
-    set x [expr {$x + 9.0}]
-    set replica_y [expr {$base + $replica_w / 2.0}]
-    set mr3 [bias_place_mos $nfet MR3 $x $replica_y [list l $replica_l w $replica_w nf 1 guard 0]]
-    set xr_left [bias_terminal $mr3 -1]
-    bias_drop $xr_left $replica_y $csr_y
-    set nc_out [bias_terminal $mr3 1]
-    bias_drop $nc_out $replica_y $nc_y
-    bias_drop $x [bias_gate $mr3 1] $nc_y
-    lappend nc_points $nc_out
+    set vss_points {}
+    foreach {name x l w source drain side gate} $rows {
+        set y [expr {$base + $w / 2.0}]
+        set m [mos $nfet $name $x $y [list l $l w $w nf 1 guard 0] centre]
+        set gate_y [expr {$side > 0 ? [dict get $m top] + 0.34 : [dict get $m bottom] - 0.34}]
+        set left($name) [terminal $m -1 $pad]
+        set right($name) [terminal $m 1 $pad]
+        via via1 $x $gate_y $pad
+        foreach xt [list $left($name) $right($name) $x] yt [list $y $y $gate_y] to [list $source $drain $gate] {
+            if {$to eq "VSS"} {
+                lappend vss_points [list $xt $yt]
+            } else {
+                wire metal2 0.4 $xt $yt $xt $to
+                via via1 $xt $to $pad
+            }
+        }
+        set gate_x($name) $x
+    }
+    lappend nc_points $right(MS2) $right(MR3)
 
     # Resistor ends to their tracks
-    paint_box metal2 [expr {$vrefi_x - 0.2}] $vrefi_end [expr {$vrefi_x + 0.2}] $vrefi_y
-    bias_via $vrefi_x $vrefi_y
-    bias_drop $vref_x $vref_end $vref_y
-    bias_drop $csr_x $csr_end $csr_y
-    bias_drop $xr_x $xr_end $csr_y
+    foreach {x from to} [list $vrefi_x $vrefi_end $vrefi_y $vref_x $vref_end $vref_y \
+            $csr_x $csr_end $csr_y $xr_x $xr_end $csr_y] {
+        wire metal2 0.4 $x $from $x $to
+        via via1 $x $to $pad
+    }
 
     # Signal tracks, each reaching the left edge for its port
-    bias_track $vrefi_y 0.2 $ms3_drain
-    bias_track $vref_y 0.2 $vref_right
-    bias_track $csr_y $csr_x $csr_right
-    bias_track $csr_y $xr_left $xr_x
-    bias_track $ibias_y 0.2 $ibias_right
-    bias_track $nb_y 0.2 $nb_right
-    bias_track $nc_y 0.2 [tcl::mathfunc::max {*}$nc_points]
-    bias_track $en_y 0.2 [expr {$en_right + 4.5}]
-    bias_track $enb_y 0.2 $enb_right
+    foreach {y x1 x2} [list $vrefi_y 0.2 $right(MS3) $vref_y 0.2 $gate_x(MR1) \
+            $csr_y $csr_x $left(MR1) $csr_y $left(MR3) $xr_x $ibias_y 0.2 $right(MN0) \
+            $nb_y 0.2 $gate_x(MN1) $nc_y 0.2 [tcl::mathfunc::max {*}$nc_points] \
+            $en_y 0.2 [expr {$en_right + 4.5}] $enb_y 0.2 $enb_right] {
+        wire metal1 0.4 $x1 $y $x2 $y 0.2
+    }
 
     # VSS drops onto the ring of the level-shift array
     foreach point $vss_points {
-        lassign $point px py
-        bias_drop $px $py $vss_y
+        lassign $point x y
+        wire metal2 0.4 $x $y $x $vss_y
+        via via1 $x $vss_y $pad
     }
 
     # Soft-start capacitors over the whole cell
     # Bottom plates (met3) go to VSS, and the top plate strap (met4) is taken
     # down at the left edge onto the VREFI column.
-    set cap_x 3.0
-    lassign [bias_place_turned sky130_fd_pr__cap_mim_m3_1 soft_cap $cap_x 0 \
-        [list w $cap_side l $cap_side nx 1 ny $cap_units]] cap_x1 cap_y1 cap_x2 cap_y2
+    lassign [place sky130_fd_pr__cap_mim_m3_1 soft_cap 3.0 0 \
+        [list w $cap_side l $cap_side nx 1 ny $cap_units] rotate] cap_x1 cap_y1 cap_x2 cap_y2
     set strap_y [expr {$cap_y2 - 0.2 - $cap_side / 2.0}]
     paint_box metal4 0.5 [expr {$strap_y - 0.4}] [expr {$cap_x1 + 0.5}] [expr {$strap_y + 0.4}]
     paint_box metal3 [expr {$vrefi_x - 0.5}] [expr {$strap_y - 1.5}] [expr {$vrefi_x + 0.5}] [expr {$strap_y + 0.5}]
-    paint_box via3 [expr {$vrefi_x - 0.2}] [expr {$strap_y - 0.2}] [expr {$vrefi_x + 0.2}] [expr {$strap_y + 0.2}]
+    via via3 $vrefi_x $strap_y
     set via_y [expr {$strap_y - 1.0}]
-    paint_box metal2 [expr {$vrefi_x - 0.25}] $vrefi_y [expr {$vrefi_x + 0.25}] [expr {$via_y + 0.25}]
-    paint_box via2 [expr {$vrefi_x - 0.2}] [expr {$via_y - 0.2}] [expr {$vrefi_x + 0.2}] [expr {$via_y + 0.2}]
+    wire metal2 0.5 $vrefi_x $vrefi_y $vrefi_x [expr {$via_y + 0.25}]
+    via via2 $vrefi_x $via_y 0.25
     set cap_pitch [expr {$cap_side + 1.6}]
     for {set i 0} {$i < $cap_units} {incr i} {
-        set px [expr {$cap_x1 + 0.8 + $cap_side / 2.0 + $i * $cap_pitch}]
-        paint_box metal2 [expr {$px - 0.3}] 0.5 [expr {$px + 0.3}] 1.6
-        paint_box via2 [expr {$px - 0.2}] 0.6 [expr {$px + 0.2}] 1.0
-        paint_box via1 [expr {$px - 0.13}] 1.22 [expr {$px + 0.13}] 1.48
+        set x [expr {$cap_x1 + 0.8 + $cap_side / 2.0 + $i * $cap_pitch}]
+        paint_box metal2 [expr {$x - 0.3}] 0.5 [expr {$x + 0.3}] 1.6
+        paint_box via2 [expr {$x - 0.2}] 0.6 [expr {$x + 0.2}] 1.0
+        paint_box via1 [expr {$x - 0.13}] 1.22 [expr {$x + 0.13}] 1.48
     }
 
     # Well, tap and VIN rail
-    set width [expr {max($cap_x2, [lindex $soft 2]) + 0.5}]
+    set width [expr {max($cap_x2, [dict get $soft x2]) + 0.5}]
     paint_box nwell 30.5 [expr {$cascode_y - $mirror_w / 2.0 - 0.8}] [expr {$pmos_right + 0.6}] $vin_hi
     set tap_y [expr {$vin_lo + 0.9}]
     paint_box nsubdiff 31.0 $tap_y $pmos_right [expr {$tap_y + 0.17}]
@@ -380,149 +497,43 @@ proc draw_ldo_bias {} {
     paint_box nsubdiffcont 31.15 $tap_y [expr {$pmos_right - 0.15}] [expr {$tap_y + 0.17}]
     paint_box viali 31.15 $tap_y [expr {$pmos_right - 0.15}] [expr {$tap_y + 0.17}]
     foreach point $vin_points {
-        lassign $point px py
-        bias_drop $px $py [expr {$vin_lo + 0.3}]
+        lassign $point x y
+        wire metal2 0.4 $x $y $x [expr {$vin_lo + 0.3}]
+        via via1 $x [expr {$vin_lo + 0.3}] $pad
     }
 
     # Ports
-    port_label VIN metal1 0 $vin_lo $width $vin_hi 1
-    port_label VSS metal1 0 0 $width $rail 2
-    port_label IBIAS metal1 0 [expr {$ibias_y - 0.2}] 1.0 [expr {$ibias_y + 0.2}] 3
-    port_label EN metal1 0 [expr {$en_y - 0.2}] 1.0 [expr {$en_y + 0.2}] 4
-    port_label VREF metal1 0 [expr {$vref_y - 0.2}] 1.0 [expr {$vref_y + 0.2}] 5
-    port_label VREFI metal1 0 [expr {$vrefi_y - 0.2}] 1.0 [expr {$vrefi_y + 0.2}] 6
-    port_label NB metal1 0 [expr {$nb_y - 0.2}] 1.0 [expr {$nb_y + 0.2}] 7
-    port_label NC metal1 0 [expr {$nc_y - 0.2}] 1.0 [expr {$nc_y + 0.2}] 8
-    port_label ENB metal1 0 [expr {$enb_y - 0.2}] 1.0 [expr {$enb_y + 0.2}] 9
-
-    select top cell
-    file mkdir build/layout
-    gds write build/layout/ldo_bias.gds
-}
-
-# Error amplifier ldo_ea, with the helpers that ldo_drv uses too
-
-# Round to Magic's 5 nm grid, so that a via keeps its full size.
-proc on_grid {value} {
-    return [expr {round($value / 0.005) * 0.005}]
-}
-
-# Via with its landing pads, centred on x y
-proc via_pad {via x y} {
-    set x [on_grid $x]
-    set y [on_grid $y]
-    switch $via {
-        via1 {lassign {metal1 metal2 0.13 0.16} lower upper cut pad}
-        via2 {lassign {metal2 metal3 0.2 0.3} lower upper cut pad}
-        via3 {lassign {metal3 metal4 0.2 0.3} lower upper cut pad}
+    dict set ports VIN [port_label VIN metal1 0 $vin_lo $width $vin_hi 1]
+    dict set ports VSS [port_label VSS metal1 0 0 $width $rail 2]
+    set index 3
+    foreach {name y} [list IBIAS $ibias_y EN $en_y VREF $vref_y VREFI $vrefi_y NB $nb_y NC $nc_y ENB $enb_y] {
+        dict set ports $name [port_label $name metal1 0 [expr {$y - 0.2}] 1.0 [expr {$y + 0.2}] $index]
+        incr index
     }
-    paint_box $lower [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-    paint_box $upper [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-    paint_box $via [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
+    write_cell ldo_bias
+    return $ports
 }
 
-proc horizontal {layer x1 x2 y width} {
-    paint_box $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
-}
-
-proc vertical {layer x y1 y2 width} {
-    paint_box $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
-}
-
-# Geometry of the kit's MOS generator
-# Fingers sit l + 0.29 apart, the guard ring's centre line is 0.265 inside the
-# well box, and on the side without gate contacts the diffusion ends 0.475 from
-# the ring. Gate pads run from 0.165 past one strip to 0.165 short of the next.
-proc mos_width {l nf} {
-    return [expr {$nf * ($l + 0.29) + 0.29 + 1.38}]
-}
-
-proc strip_x {center l nf k} {
-    return [expr {$center + ($k - $nf / 2.0) * ($l + 0.29)}]
-}
-
-proc mos_frame {bbox w contacts} {
-    lassign $bbox x1 y1 x2 y2
-    set ring_bottom [expr {$y1 + 0.265}]
-    set ring_top [expr {$y2 - 0.265}]
-    if {$contacts eq "bottom"} {
-        set top [expr {$ring_top - 0.475}]
-        set bottom [expr {$top - $w}]
-    } else {
-        set bottom [expr {$ring_bottom + 0.475}]
-        set top [expr {$bottom + $w}]
-    }
-    return [dict create center [expr {($x1 + $x2) / 2.0}] bottom $bottom top $top \
-        ring_bottom $ring_bottom ring_top $ring_top \
-        ring_left [expr {$x1 + 0.265}] ring_right [expr {$x2 - 0.265}]]
-}
-
-# Gate pad of finger j, as x1 x2 y1 y2
-proc gate_pad {frame l nf j contacts offset} {
-    set center [dict get $frame center]
-    set x1 [expr {[strip_x $center $l $nf $j] + 0.165}]
-    set x2 [expr {[strip_x $center $l $nf [expr {$j + 1}]] - 0.165}]
-    if {$contacts eq "bottom"} {
-        set edge [dict get $frame bottom]
-        return [list $x1 $x2 [expr {$edge - $offset - 0.23}] [expr {$edge - $offset}]]
-    }
-    set edge [dict get $frame top]
-    return [list $x1 $x2 [expr {$edge + $offset}] [expr {$edge + $offset + 0.23}]]
-}
-
-# Shorted dummy finger: both strips and the gate tied to the guard ring in li
-proc tie_dummy {frame l nf j contacts offset} {
-    set center [dict get $frame center]
-    set ym [expr {([dict get $frame bottom] + [dict get $frame top]) / 2.0}]
-    foreach k [list $j [expr {$j + 1}]] {
-        set x [strip_x $center $l $nf $k]
-        if {$k == 0} {
-            paint_box locali [dict get $frame ring_left] [expr {$ym - 0.4}] $x [expr {$ym + 0.4}]
-        } elseif {$k == $nf} {
-            paint_box locali $x [expr {$ym - 0.4}] [dict get $frame ring_right] [expr {$ym + 0.4}]
-        }
-    }
-    lassign [gate_pad $frame $l $nf $j $contacts $offset] x1 x2 y1 y2
-    set xm [expr {($x1 + $x2) / 2.0}]
-    if {$contacts eq "bottom"} {
-        paint_box locali [expr {$xm - 0.3}] [dict get $frame ring_bottom] [expr {$xm + 0.3}] [expr {$y1 + 0.1}]
-    } else {
-        paint_box locali [expr {$xm - 0.3}] [expr {$y2 - 0.1}] [expr {$xm + 0.3}] [dict get $frame ring_top]
-    }
-}
+# Error amplifier ldo_ea
 
 proc draw_ldo_ea {} {
-    # Input pair Md1/Md2, each split in two halves
-    set pair_w 10
-    set pair_l 2
-    # Cascodes Md3/Md4, four fingers each
-    set cascode_w 30
-    set cascode_l 1
-    # Loads Md5/Md6, four fingers each
-    set load_w 14
-    set load_l 5.6
-    # Boost sinks Mx1/Mx2, four fingers each
-    set sink_w 60
-    set sink_l 12
-    # Tail Mt
-    set tail_w 6
-    set tail_l 4
-    set tail_nf 3
-    # Degeneration Rs1/Rs2, each two series segments
-    set degen_l 42
-    # Cc and C_EAO unit arrays
-    set cc_w 30
-    set cc_l 19.3
-    set cc_units 2
-    set ce_w 30
-    set ce_l 30
-    set ce_columns 3
-    set ce_rows 3
-
+    # Input pair Md1/Md2 in halves, cascodes Md3/Md4, loads Md5/Md6 and
+    # boost sinks Mx1/Mx2 in four fingers each, tail Mt, degeneration Rs1/Rs2
+    # in two segments each, and the unit arrays of Cc and C_EAO
+    set size {
+        pair_w 10 pair_l 2
+        cascode_w 30 cascode_l 1
+        load_w 14 load_l 5.6
+        sink_w 60 sink_l 12
+        tail_w 6 tail_l 4 tail_nf 3
+        degen_l 42
+        cc_w 30 cc_l 19.3 cc_units 2
+        ce_w 30 ce_l 30 ce_columns 3 ce_rows 3
+    }
+    dict with size {}
+    set nfet sky130_fd_pr__nfet_01v8
     set rail 3.0
     set bus 0.5
-    set nfet_pad 0.16
-    set pfet_pad 0.205
     # Bottom guard rings sit on the VSS rail, so their met1 merges with it.
     set row_y [expr {$rail - 0.35}]
 
@@ -531,306 +542,220 @@ proc draw_ldo_ea {} {
     box values 0 0 0 0
 
     # Capacitor arrays
-    set ce [place_device sky130_fd_pr__cap_mim_m3_1 ce 0.5 2.4 \
-        [list w $ce_w l $ce_l nx $ce_columns ny $ce_rows]]
-    lassign $ce ce_x1 ce_y1 ce_x2 ce_y2
+    lassign [place sky130_fd_pr__cap_mim_m3_1 ce 0.5 2.4 \
+        [list w $ce_w l $ce_l nx $ce_columns ny $ce_rows]] ce_x1 ce_y1 ce_x2 ce_y2
     # Each MIM must clear the other's bottom plate by 1.34 um (capm.11).
-    set cc [place_device sky130_fd_pr__cap_mim_m3_1 cc [expr {$ce_x2 + 1.2}] 2.4 \
-        [list w $cc_w l $cc_l nx 1 ny $cc_units]]
-    lassign $cc cc_x1 cc_y1 cc_x2 cc_y2
+    lassign [place sky130_fd_pr__cap_mim_m3_1 cc [expr {$ce_x2 + 1.2}] 2.4 \
+        [list w $cc_w l $cc_l nx 1 ny $cc_units]] cc_x1 cc_y1 cc_x2 cc_y2
     set width [expr {$cc_x2 + 0.35}]
     set height [expr {$ce_y2 + 2.0}]
 
     # Tail and sinks
-    set tail_finger [expr {double($tail_w) / $tail_nf}]
-    set tail_box [place_device sky130_fd_pr__nfet_01v8 tail 0.7 $row_y \
-        [list w $tail_finger l $tail_l nf $tail_nf topc 0 botc 1 viagb 100]]
-    set tail [mos_frame $tail_box $tail_finger bottom]
-    set tail_center [dict get $tail center]
-
-    set sink_finger [expr {$sink_w / 4.0}]
-    set sink_box [place_device sky130_fd_pr__nfet_01v8 sinks [expr {[lindex $tail_box 2] + 0.4}] $row_y \
-        [list w $sink_finger l $sink_l nf 8 topc 0 botc 1 viagb 100]]
-    set sink [mos_frame $sink_box $sink_finger bottom]
-    set x0 [dict get $sink center]
+    set tail [mos $nfet tail 0.7 $row_y \
+        [list w [expr {double($tail_w) / $tail_nf}] l $tail_l nf $tail_nf topc 0 botc 1 viagb 100]]
+    set sink [mos $nfet sinks [expr {[dict get $tail x2] + 0.4}] $row_y \
+        [list w [expr {$sink_w / 4.0}] l $sink_l nf 8 topc 0 botc 1 viagb 100]]
+    set x0 [dict get $sink cx]
 
     # Row heights
     # A device with gate contacts on one side has a well box w + 1.79 tall.
-    set fb_y [expr {[lindex $sink_box 3] + 0.7}]
+    set fb_y [expr {[dict get $sink y2] + 0.7}]
     set vrefi_y [expr {$fb_y + 1.0}]
     set pair_y [expr {$vrefi_y + 0.65}]
-    set pair_height [expr {$pair_w / 2.0 + 1.79}]
-    set s1_y [expr {$pair_y + $pair_height + 0.65}]
-    set s2_y [expr {$s1_y + 1.0}]
-    set n2_y [expr {$s1_y + 2.0}]
-    set n1_y [expr {$s1_y + 3.0}]
-    set cascode_y [expr {$n1_y + 0.65}]
+    set s1_y [expr {$pair_y + ($pair_w / 2.0 + 1.79) + 0.65}]
+    foreach {name offset} {s1 0 s2 1.0 n2 2.0 n1 3.0} {
+        set $name [expr {$s1_y + $offset + $bus / 2.0}]
+    }
+    set cascode_y [expr {$s1_y + 3.0 + 0.65}]
 
     # Input pair: dummy, Md1, Md2 (two fingers), Md1, dummy
-    set pair_finger [expr {$pair_w / 2.0}]
-    set single [mos_width $pair_l 1]
-    set double [mos_width $pair_l 2]
-    set x [expr {$x0 - $double / 2.0 - 2 * $single}]
-    foreach name {pair_dummy_left pair_a_left pair_b pair_a_right pair_dummy_right} \
-            nf {1 1 2 1 1} {
-        set box [place_device sky130_fd_pr__nfet_01v8 $name $x $pair_y \
-            [list w $pair_finger l $pair_l nf $nf topc 0 botc 1]]
-        set frame($name) [mos_frame $box $pair_finger bottom]
-        set x [lindex $box 2]
+    set x [expr {$x0 - [mos_width $pair_l 2] / 2.0 - 2 * [mos_width $pair_l 1]}]
+    foreach name {pair_dummy_left pair_a_left pair_b pair_a_right pair_dummy_right} nf {1 1 2 1 1} {
+        set dev($name) [mos $nfet $name $x $pair_y [list w [expr {$pair_w / 2.0}] l $pair_l nf $nf topc 0 botc 1]]
+        set x [dict get $dev($name) x2]
     }
-    foreach name {pair_dummy_left pair_dummy_right} {
-        tie_dummy $frame($name) $pair_l 1 0 bottom $nfet_pad
-    }
+    tie_dummy $dev(pair_dummy_left) 0
+    tie_dummy $dev(pair_dummy_right) 0
 
     # Cascodes: Md3, Md4 (four fingers), Md3
-    set cascode_finger [expr {$cascode_w / 4.0}]
-    set double [mos_width $cascode_l 2]
-    set quad [mos_width $cascode_l 4]
-    set x [expr {$x0 - $quad / 2.0 - $double}]
+    set x [expr {$x0 - [mos_width $cascode_l 4] / 2.0 - [mos_width $cascode_l 2]}]
     foreach name {cascode_a_left cascode_b cascode_a_right} nf {2 4 2} {
-        set box [place_device sky130_fd_pr__nfet_01v8 $name $x $cascode_y \
-            [list w $cascode_finger l $cascode_l nf $nf topc 1 botc 0]]
-        set frame($name) [mos_frame $box $cascode_finger top]
-        set x [lindex $box 2]
+        set dev($name) [mos $nfet $name $x $cascode_y [list w [expr {$cascode_w / 4.0}] l $cascode_l nf $nf topc 1 botc 0]]
+        set x [dict get $dev($name) x2]
     }
-    set cascode_top [lindex $box 3]
 
     # Loads: dummy, Md5 x2, Md6 x4, Md5 x2, dummy on one diffusion
-    set n3_y [expr {$cascode_top + 0.65}]
-    set eao_y [expr {$n3_y + 1.1}]
-    set load_finger [expr {$load_w / 4.0}]
-    set load_box [place_device sky130_fd_pr__pfet_01v8_lvt loads \
-        [expr {$x0 - [mos_width $load_l 10] / 2.0}] [expr {$eao_y + 0.65}] \
-        [list w $load_finger l $load_l nf 10 topc 0 botc 1 viagt 100]]
-    set load [mos_frame $load_box $load_finger bottom]
-    foreach j {0 9} {
-        tie_dummy $load $load_l 10 $j bottom $pfet_pad
-    }
+    set n3 [expr {[dict get $dev(cascode_a_right) y2] + 0.65 + $bus / 2.0}]
+    set eao_y [expr {[dict get $dev(cascode_a_right) y2] + 0.65 + 1.1}]
+    set eao [expr {$eao_y + $bus / 2.0}]
+    set load [mos sky130_fd_pr__pfet_01v8_lvt loads [expr {$x0 - [mos_width $load_l 10] / 2.0}] [expr {$eao_y + 0.65}] \
+        [list w [expr {$load_w / 4.0}] l $load_l nf 10 topc 0 botc 1 viagt 100]]
+    tie_dummy $load 0
+    tie_dummy $load 9
 
     # Degeneration resistors: dummy, Rs1, Rs2, Rs2, Rs1, dummy
-    # Columns of the 0.35 um resistor sit 0.83 apart, heads 0.595 to 2.7 inside the ring.
     set degen_width [expr {5 * 0.83 + 0.35 + 1.66}]
-    set degen_box [place_device sky130_fd_pr__res_high_po_0p35 degen \
-        [expr {[strip_x $x0 $sink_l 8 1] - 1.0 - $degen_width}] $cascode_y \
+    set degen [resistor sky130_fd_pr__res_high_po_0p35 degen [expr {[strip $sink 1] - 1.0 - $degen_width}] $cascode_y \
         [list l [expr {$degen_l / 2.0}] nx 6]]
-    lassign $degen_box rx1 ry1 rx2 ry2
-    set degen_center [expr {($rx1 + $rx2) / 2.0}]
-    set ring_bottom [expr {$ry1 + 0.265}]
-    set ring_top [expr {$ry2 - 0.265}]
-    for {set i 0} {$i < 6} {incr i} {
-        set column($i) [expr {$degen_center + ($i - 2.5) * 0.83}]
-    }
-    set head_low [list [expr {$ring_bottom + 0.595}] [expr {$ring_bottom + 2.7}]]
-    set head_high [list [expr {$ring_top - 2.7}] [expr {$ring_top - 0.595}]]
-    foreach head [list $head_low $head_high] {
-        lassign $head ya yb
-        set ym [expr {($ya + $yb) / 2.0}]
-        paint_box locali [expr {$rx1 + 0.265}] [expr {$ym - 0.3}] $column(0) [expr {$ym + 0.3}]
-        paint_box locali $column(5) [expr {$ym - 0.3}] [expr {$rx2 - 0.265}] [expr {$ym + 0.3}]
-    }
+    tie_end_units $degen
+    set column [dict get $degen units]
 
     # Top series joins, Rs2 on met1 and Rs1 on met2
-    lassign $head_high ya yb
-    paint_box metal1 [expr {$column(2) - 0.125}] [expr {$yb - 0.8}] [expr {$column(3) + 0.125}] [expr {$yb - 0.3}]
-    set yj [expr {$ya + 0.4}]
-    via_pad via1 $column(1) $yj
-    via_pad via1 $column(4) $yj
-    horizontal metal2 $column(1) $column(4) $yj $bus
+    lassign [dict get $degen high] ya yb
+    paint_box metal1 [expr {[lindex $column 2] - 0.125}] [expr {$yb - 0.8}] [expr {[lindex $column 3] + 0.125}] [expr {$yb - 0.3}]
+    set join_y [expr {$ya + 0.4}]
+    via via1 [lindex $column 1] $join_y
+    via via1 [lindex $column 4] $join_y
 
     # Rails
     paint_box metal1 0 0 $width $rail
     paint_box metal2 0 0 $width $rail
     for {set x 2.0} {$x < $width - 1.0} {set x [expr {$x + 6.0}]} {
-        via_pad via1 $x 1.5
+        via via1 $x 1.5
     }
     paint_box metal1 0 [expr {$height - $rail}] $width $height
 
     # NB gate bar of tail and sinks
-    set bar_y1 [expr {[dict get $sink bottom] - 0.39}]
-    set bar_y2 [expr {[dict get $sink bottom] - 0.16}]
-    paint_box metal1 0 $bar_y1 [expr {[strip_x $x0 $sink_l 8 8] - 0.165}] $bar_y2
-    via_pad via1 0.4 [expr {$bar_y1 + 0.115}]
+    lassign [gate_pad $sink 0] - - bar_y1 bar_y2
+    paint_box metal1 0 $bar_y1 [expr {[strip $sink 8] - 0.165}] $bar_y2
+    set nb [expr {$bar_y1 + 0.115}]
+    via via1 0.4 $nb
+    dict set ports NB [list 0.24 [expr {$nb - 0.16}] 0.56 [expr {$nb + 0.16}]]
     port_label NB metal2 0 [expr {$bar_y1 - 0.045}] 0.8 [expr {$bar_y1 + 1.2}] 5
 
     # Sources of tail and sinks down to VSS
-    foreach k {1 3} {
-        set x [strip_x $tail_center $tail_l $tail_nf $k]
-        via_pad via1 $x [expr {[dict get $tail bottom] + 0.3}]
-        vertical metal2 $x 1.0 [expr {[dict get $tail bottom] + 0.3}] 0.32
-    }
-    foreach k {0 2 4 6 8} {
-        set x [strip_x $x0 $sink_l 8 $k]
-        via_pad via1 $x [expr {[dict get $sink bottom] + 0.3}]
-        vertical metal2 $x 1.0 [expr {[dict get $sink bottom] + 0.3}] 0.32
-    }
-
-    # Tail node up to the resistors
-    set tail_bus_y [expr {$s1_y + $bus / 2.0}]
-    foreach k {0 2} {
-        set x [strip_x $tail_center $tail_l $tail_nf $k]
-        vertical metal1 $x [dict get $tail top] $tail_bus_y 0.23
-        via_pad via1 $x $tail_bus_y
-    }
-    horizontal metal2 [strip_x $tail_center $tail_l $tail_nf 0] $column(2) $tail_bus_y $bus
-
-    # Sink drains up to n1 and n2
-    set n1_bus [expr {$n1_y + $bus / 2.0}]
-    set n2_bus [expr {$n2_y + $bus / 2.0}]
-    set s1_bus $tail_bus_y
-    set s2_bus [expr {$s2_y + $bus / 2.0}]
-    foreach k {1 3 5 7} bus_y [list $n1_bus $n2_bus $n2_bus $n1_bus] {
-        set x [strip_x $x0 $sink_l 8 $k]
-        vertical metal1 $x [dict get $sink top] $bus_y 0.23
-        via_pad via1 $x $bus_y
+    foreach {device strips} [list $tail {1 3} $sink {0 2 4 6 8}] {
+        set y [expr {[dict get $device bottom] + 0.3}]
+        foreach k $strips {
+            set x [strip $device $k]
+            via via1 $x $y
+            wire metal2 0.32 $x 1.0 $x $y
+        }
     }
 
     # Pair gates: VREFI on the outer halves, FB on the inner pair
-    set vrefi_bus [expr {$vrefi_y + $bus / 2.0}]
-    set fb_bus [expr {$fb_y + $bus / 2.0}]
+    set vrefi [expr {$vrefi_y + $bus / 2.0}]
+    set fb [expr {$fb_y + $bus / 2.0}]
     foreach name {pair_a_left pair_a_right} {
-        lassign [gate_pad $frame($name) $pair_l 1 0 bottom $nfet_pad] x1 x2 y1 y2
+        lassign [gate_pad $dev($name) 0] x1 x2 y1 y2
         set xm [expr {($x1 + $x2) / 2.0}]
-        vertical metal1 $xm $vrefi_bus $y2 0.32
-        via_pad via1 $xm $vrefi_bus
+        wire metal1 0.32 $xm $vrefi $xm $y2
+        via via1 $xm $vrefi
     }
-    horizontal metal2 0 [expr {$xm + 0.16}] $vrefi_bus $bus
-    lassign [gate_pad $frame(pair_b) $pair_l 2 0 bottom $nfet_pad] x1 x2 y1 y2
-    lassign [gate_pad $frame(pair_b) $pair_l 2 1 bottom $nfet_pad] x3 x4
-    paint_box metal1 $x1 $y1 $x4 $y2
-    set xm [dict get $frame(pair_b) center]
-    vertical metal1 $xm $fb_bus $y2 0.32
-    via_pad via1 $xm $fb_bus
-    horizontal metal2 0 $xm $fb_bus $bus
-    port_label VREFI metal2 0 [expr {$vrefi_bus - $bus / 2.0}] 1.0 [expr {$vrefi_bus + $bus / 2.0}] 3
-    port_label FB metal2 0 [expr {$fb_bus - $bus / 2.0}] 1.0 [expr {$fb_bus + $bus / 2.0}] 4
+    set vrefi_end [expr {$xm + 0.16}]
+    lassign [gate_pad $dev(pair_b) 0] x1 x2 y1 y2
+    paint_box metal1 $x1 $y1 [lindex [gate_pad $dev(pair_b) 1] 1] $y2
+    set xm [dict get $dev(pair_b) cx]
+    wire metal1 0.32 $xm $fb $xm $y2
+    via via1 $xm $fb
+    dict set ports VREFI [port_label VREFI metal2 0 [expr {$vrefi - $bus / 2.0}] 1.0 [expr {$vrefi + $bus / 2.0}] 3]
+    dict set ports FB [port_label FB metal2 0 [expr {$fb - $bus / 2.0}] 1.0 [expr {$fb + $bus / 2.0}] 4]
 
-    # Pair drains and sources up into the n1, n2, s1, s2 buses
-    set pair_strips [list \
-        pair_a_left 1 0 $s1_bus  pair_b 2 0 $s2_bus  pair_b 2 1 $n2_bus \
-        pair_b 2 2 $s2_bus  pair_a_right 1 1 $s1_bus]
-    foreach {name nf k bus_y} $pair_strips {
-        set x [strip_x [dict get $frame($name) center] $pair_l $nf $k]
-        vertical metal1 $x [expr {[dict get $frame($name) top] - 0.1}] $bus_y 0.23
-        via_pad via1 $x $bus_y
+    # Strips and resistor heads on met1 into the s1, s2, n1 and n2 buses
+    set risers {}
+    foreach k {0 2} {
+        lappend risers [strip $tail $k] [dict get $tail top] $s1 0.23
+    }
+    foreach k {1 3 5 7} to [list $n1 $n2 $n2 $n1] {
+        lappend risers [strip $sink $k] [dict get $sink top] $to 0.23
+    }
+    foreach {name k to} [list pair_a_left 0 $s1 pair_b 0 $s2 pair_b 1 $n2 pair_b 2 $s2 pair_a_right 1 $s1] {
+        lappend risers [strip $dev($name) $k] [expr {[dict get $dev($name) top] - 0.1}] $to 0.23
+    }
+    foreach {name k to} [list cascode_a_left 0 $n1 cascode_a_left 2 $n1 cascode_b 0 $n2 cascode_b 2 $n2 \
+            cascode_b 4 $n2 cascode_a_right 0 $n1 cascode_a_right 2 $n1] {
+        lappend risers [strip $dev($name) $k] [expr {[dict get $dev($name) bottom] + 0.1}] $to 0.23
+    }
+    foreach i {1 2 3 4} to [list $s1 $s1 $s2 $s1] {
+        lappend risers [lindex $column $i] [expr {[lindex [dict get $degen low] 0] + 0.2}] $to 0.25
+    }
+    foreach {x y to thickness} $risers {
+        wire metal1 $thickness $x $y $x $to
+        via via1 $x $to
     }
 
     # Each Md1 drain lands 0.29 um from an Md3 source, too close for a via of its own.
     foreach name {pair_a_left pair_a_right} k {1 0} cascode {cascode_a_left cascode_a_right} j {2 0} {
-        set x [strip_x [dict get $frame($name) center] $pair_l 1 $k]
-        set xc [strip_x [dict get $frame($cascode) center] $cascode_l 2 $j]
-        vertical metal1 $x [expr {[dict get $frame($name) top] - 0.1}] $n1_bus 0.23
-        paint_box metal1 $x [expr {$n1_bus - 0.16}] $xc [expr {$n1_bus + 0.16}]
+        set x [strip $dev($name) $k]
+        wire metal1 0.23 $x [expr {[dict get $dev($name) top] - 0.1}] $x $n1
+        paint_box metal1 $x [expr {$n1 - 0.16}] [strip $dev($cascode) $j] [expr {$n1 + 0.16}]
     }
 
-    # Cascode sources down into n1 and n2
-    set cascode_strips [list \
-        cascode_a_left 2 0 $n1_bus  cascode_a_left 2 2 $n1_bus \
-        cascode_b 4 0 $n2_bus  cascode_b 4 2 $n2_bus  cascode_b 4 4 $n2_bus \
-        cascode_a_right 2 0 $n1_bus  cascode_a_right 2 2 $n1_bus]
-    foreach {name nf k bus_y} $cascode_strips {
-        set x [strip_x [dict get $frame($name) center] $cascode_l $nf $k]
-        vertical metal1 $x $bus_y [expr {[dict get $frame($name) bottom] + 0.1}] 0.23
-        via_pad via1 $x $bus_y
-    }
-
-    # Buses between pair and cascodes, n1 on to Cc
+    # Buses on met2
     set cc_stub [expr {($cc_x1 + $cc_x2) / 2.0 - 0.73}]
-    horizontal metal2 [strip_x $x0 $sink_l 8 1] [expr {$cc_stub - 0.55}] $n1_bus $bus
-    horizontal metal2 [strip_x $x0 $sink_l 8 3] [strip_x $x0 $sink_l 8 5] $n2_bus $bus
-    horizontal metal2 [expr {$column(4) - 0.16}] [strip_x [dict get $frame(pair_a_right) center] $pair_l 1 1] $s1_bus $bus
-    horizontal metal2 [expr {$column(3) - 0.16}] [strip_x [dict get $frame(pair_b) center] $pair_l 2 2] $s2_bus $bus
-
-    # Resistor heads down to tail, s1 and s2
-    lassign $head_low ya yb
-    foreach i {1 2 3 4} bus_y [list $tail_bus_y $tail_bus_y $s2_bus $s1_bus] {
-        vertical metal1 $column($i) $bus_y [expr {$ya + 0.2}] 0.25
-        via_pad via1 $column($i) $bus_y
+    foreach {x1 x2 y} [list [strip $tail 0] [lindex $column 2] $s1 \
+            [strip $sink 1] [expr {$cc_stub - 0.55}] $n1  [strip $sink 3] [strip $sink 5] $n2 \
+            [expr {[lindex $column 4] - 0.16}] [strip $dev(pair_a_right) 1] $s1 \
+            [expr {[lindex $column 3] - 0.16}] [strip $dev(pair_b) 2] $s2 \
+            0 $vrefi_end $vrefi  0 $xm $fb  [lindex $column 1] [lindex $column 4] $join_y] {
+        wire metal2 $bus $x1 $y $x2 $y
     }
 
     # NC gate bar of the cascodes
-    set first [gate_pad $frame(cascode_a_left) $cascode_l 2 0 top $nfet_pad]
-    set last [gate_pad $frame(cascode_a_right) $cascode_l 2 1 top $nfet_pad]
-    lassign $first x1 x2 y1 y2
-    paint_box metal1 0 $y1 [lindex $last 1] $y2
-    set outside [expr {[dict get $frame(cascode_a_left) ring_left] - 0.6}]
-    paint_box metal1 0 $y1 $outside [expr {$y1 + $bus}]
-    port_label NC metal1 0 $y1 1.0 [expr {$y1 + $bus}] 6
+    lassign [gate_pad $dev(cascode_a_left) 0] x1 x2 y1 y2
+    paint_box metal1 0 $y1 [lindex [gate_pad $dev(cascode_a_right) 1] 1] $y2
+    paint_box metal1 0 $y1 [expr {[dict get $dev(cascode_a_left) ring_left] - 0.6}] [expr {$y1 + $bus}]
+    dict set ports NC [port_label NC metal1 0 $y1 1.0 [expr {$y1 + $bus}] 6]
 
-    # Cascode drains up to n3 and EAO
-    set n3_bus [expr {$n3_y + $bus / 2.0}]
-    set eao_bus [expr {$eao_y + $bus / 2.0}]
-    foreach {name nf k bus_y} [list \
-            cascode_a_left 2 1 $n3_bus  cascode_b 4 1 $eao_bus  cascode_b 4 3 $eao_bus \
-            cascode_a_right 2 1 $n3_bus] {
-        set x [strip_x [dict get $frame($name) center] $cascode_l $nf $k]
-        set y [expr {[dict get $frame($name) top] - 0.3}]
-        via_pad via1 $x $y
-        vertical metal2 $x $y $bus_y 0.32
-        via_pad via1 $x $bus_y
-    }
-
-    # Load drains down to n3 and EAO
+    # Cascode drains up and load drains down to n3 and EAO
     # The n3 drains also drop a via onto a tab under the load gate bar (diode).
-    lassign [gate_pad $load $load_l 10 1 bottom $pfet_pad] x1 x2 y1 y2
-    lassign [gate_pad $load $load_l 10 8 bottom $pfet_pad] x3 x4
-    paint_box metal1 $x1 $y1 $x4 $y2
-    foreach k {2 4 6 8} bus_y [list $n3_bus $eao_bus $eao_bus $n3_bus] {
-        set x [strip_x $x0 $load_l 10 $k]
-        set y [expr {[dict get $load bottom] + 0.3}]
-        via_pad via1 $x $y
-        vertical metal2 $x $y $bus_y 0.32
-        via_pad via1 $x $bus_y
-        if {$k == 2 || $k == 8} {
-            set tap [expr {$y1 - 0.2}]
-            paint_box metal1 [expr {$x - 0.16}] [expr {$tap - 0.16}] [expr {$x + 0.16}] $y2
-            via_pad via1 $x $tap
-        }
+    lassign [gate_pad $load 1] x1 x2 y1 y2
+    paint_box metal1 $x1 $y1 [lindex [gate_pad $load 8] 1] $y2
+    set drains {}
+    foreach {name k to} [list cascode_a_left 1 $n3 cascode_b 1 $eao cascode_b 3 $eao cascode_a_right 1 $n3] {
+        lappend drains [strip $dev($name) $k] [expr {[dict get $dev($name) top] - 0.3}] $to
     }
-    horizontal metal1 [strip_x $x0 $load_l 10 2] [strip_x $x0 $load_l 10 8] $n3_bus $bus
+    foreach k {2 4 6 8} to [list $n3 $eao $eao $n3] {
+        lappend drains [strip $load $k] [expr {[dict get $load bottom] + 0.3}] $to
+    }
+    foreach {x y to} $drains {
+        via via1 $x $y
+        wire metal2 0.32 $x $y $x $to
+        via via1 $x $to
+    }
+    foreach k {2 8} {
+        set x [strip $load $k]
+        paint_box metal1 [expr {$x - 0.16}] [expr {$y1 - 0.2 - 0.16}] [expr {$x + 0.16}] $y2
+        via via1 $x [expr {$y1 - 0.2}]
+    }
+    wire metal1 $bus [strip $load 2] $n3 [strip $load 8] $n3
 
     # Load sources up to VIN
-    set ring_metal [dict get $load ring_top]
     foreach k {0 1 3 5 7 9 10} {
-        set x [strip_x $x0 $load_l 10 $k]
-        vertical metal1 $x [expr {[dict get $load top] - 0.1}] $ring_metal 0.23
+        wire metal1 0.23 [strip $load $k] [expr {[dict get $load top] - 0.1}] [strip $load $k] [dict get $load ring_top]
     }
     foreach k {1 5 9} {
-        vertical metal1 [strip_x $x0 $load_l 10 $k] [expr {$ring_metal - 0.1}] [expr {$height - 1.0}] 3.0
+        wire metal1 3.0 [strip $load $k] [expr {[dict get $load ring_top] - 0.1}] [strip $load $k] [expr {$height - 1.0}]
     }
 
     # EAO out to the right edge and up to the C_EAO top plates
     set eao_x [expr {$ce_x2 + 2.2}]
-    horizontal metal1 [strip_x $x0 $load_l 10 4] [expr {$eao_x + 0.16}] $eao_bus $bus
-    via_pad via1 $eao_x $eao_bus
-    set eao_port [expr {$eao_bus + 3.0}]
-    vertical metal2 $eao_x [expr {$eao_bus - 0.16}] [expr {$eao_port + 0.3}] $bus
-    horizontal metal2 [expr {$eao_x - 0.25}] $width $eao_port 0.6
-    via_pad via2 [expr {$eao_x + 0.6}] $eao_port
+    wire metal1 $bus [strip $load 4] $eao [expr {$eao_x + 0.16}] $eao
+    via via1 $eao_x $eao
+    set eao_port [expr {$eao + 3.0}]
+    wire metal2 $bus $eao_x [expr {$eao - 0.16}] $eao_x [expr {$eao_port + 0.3}]
+    wire metal2 0.6 [expr {$eao_x - 0.25}] $eao_port $width $eao_port
+    via via2 [expr {$eao_x + 0.6}] $eao_port
     paint_box metal3 [expr {$eao_x + 0.3}] [expr {$eao_port - 0.3}] [expr {$eao_x + 1.8}] [expr {$eao_port + 1.4}]
-    via_pad via3 [expr {$eao_x + 1.3}] [expr {$eao_port + 1.0}]
     set eao_column [expr {$eao_x + 1.3}]
-    vertical metal4 $eao_column [expr {$eao_port + 0.6}] [expr {$ce_y2 + 1.8}] 1.2
-    port_label EAO metal2 [expr {$width - 1.0}] [expr {$eao_port - 0.3}] $width [expr {$eao_port + 0.3}] 8
+    via via3 $eao_column [expr {$eao_port + 1.0}]
+    wire metal4 1.2 $eao_column [expr {$eao_port + 0.6}] $eao_column [expr {$ce_y2 + 1.8}]
+    dict set ports EAO [port_label EAO metal2 [expr {$width - 1.0}] [expr {$eao_port - 0.3}] $width [expr {$eao_port + 0.3}] 8]
 
     # C_EAO top plates joined above the array, bottom plates below
-    set ce_center [expr {($ce_x1 + $ce_x2) / 2.0}]
     set pitch [expr {$ce_w + 3.06}]
     for {set i 0} {$i < $ce_columns} {incr i} {
-        set offset [expr {($i - ($ce_columns - 1) / 2.0) * $pitch}]
-        set top_stub [expr {$ce_center + $offset - 0.73}]
-        set bottom_stub [expr {$ce_center + $offset - 0.73 + $ce_w / 2.0 + 1.4}]
-        vertical metal4 $top_stub [expr {$ce_y2 - 0.5}] [expr {$ce_y2 + 1.8}] 0.52
-        vertical metal4 $bottom_stub 0.6 [expr {$ce_y1 + 0.5}] 0.52
-        if {$i == 0} {
-            set strap_left [expr {$top_stub - 0.26}]
-        }
+        set stub [expr {($ce_x1 + $ce_x2) / 2.0 + ($i - ($ce_columns - 1) / 2.0) * $pitch - 0.73}]
+        wire metal4 0.52 $stub [expr {$ce_y2 - 0.5}] $stub [expr {$ce_y2 + 1.8}]
+        wire metal4 0.52 [expr {$stub + $ce_w / 2.0 + 1.4}] 0.6 [expr {$stub + $ce_w / 2.0 + 1.4}] [expr {$ce_y1 + 0.5}]
+        lappend stubs $stub
     }
-    paint_box metal4 $strap_left [expr {$ce_y2 + 0.6}] [expr {$eao_column + 0.6}] [expr {$ce_y2 + 1.8}]
+    paint_box metal4 [expr {[lindex $stubs 0] - 0.26}] [expr {$ce_y2 + 0.6}] [expr {$eao_column + 0.6}] [expr {$ce_y2 + 1.8}]
     paint_box metal4 $ce_x1 0.6 $ce_x2 1.8
     for {set x 8.0} {$x < $ce_x2 - 2.0} {set x [expr {$x + 24.0}]} {
         paint_box metal3 [expr {$x - 0.3}] 0.6 [expr {$x + 1.1}] 1.8
-        via_pad via3 $x 1.2
-        via_pad via2 [expr {$x + 0.8}] 1.2
+        via via3 $x 1.2
+        via via2 [expr {$x + 0.8}] 1.2
     }
 
     # Cc: top plate to n1, bottom plate to VOUT
@@ -838,51 +763,38 @@ proc draw_ldo_ea {} {
     set island [expr {$cc_y2 + 1.0}]
     set cc_top [expr {$island + 0.95}]
     set cc_low [expr {$island + 0.35}]
-    vertical metal4 $cc_stub [expr {$cc_y2 - 0.5}] [expr {$cc_top + 0.3}] 0.6
-    paint_box metal3 [expr {$cc_stub - 1.2}] $island [expr {$cc_stub + 0.6}] [expr {$cc_top + 0.3}]
-    via_pad via3 $cc_stub $cc_top
-    via_pad via2 [expr {$cc_stub - 0.8}] $cc_low
-    vertical metal2 [expr {$cc_stub - 0.8}] $n1_bus $cc_low $bus
-
     set vout_stub [expr {$cc_x2 - 0.26}]
-    vertical metal4 $vout_stub [expr {$cc_y2 - 0.5}] [expr {$cc_top + 0.3}] 0.52
-    paint_box metal3 [expr {$vout_stub - 1.0}] $island [expr {$vout_stub + 0.3}] [expr {$cc_top + 0.3}]
-    via_pad via3 $vout_stub $cc_top
-    via_pad via2 [expr {$vout_stub - 0.7}] $cc_low
-    port_label VOUT metal2 [expr {$vout_stub - 1.0}] [expr {$cc_low - 0.3}] $width [expr {$cc_low + 0.3}] 7
+    foreach stub [list $cc_stub $vout_stub] thickness {0.6 0.52} left {1.2 1.0} right {0.6 0.3} drop {0.8 0.7} {
+        wire metal4 $thickness $stub [expr {$cc_y2 - 0.5}] $stub [expr {$cc_top + 0.3}]
+        paint_box metal3 [expr {$stub - $left}] $island [expr {$stub + $right}] [expr {$cc_top + 0.3}]
+        via via3 $stub $cc_top
+        via via2 [expr {$stub - $drop}] $cc_low
+    }
+    wire metal2 $bus [expr {$cc_stub - 0.8}] $n1 [expr {$cc_stub - 0.8}] $cc_low
+    dict set ports VOUT [port_label VOUT metal2 [expr {$vout_stub - 1.0}] [expr {$cc_low - 0.3}] $width [expr {$cc_low + 0.3}] 7]
 
     # Supply rails
-    port_label VIN metal1 0 [expr {$height - $rail}] $width $height 1
-    port_label VSS metal1 0 0 $width $rail 2
-
-    select top cell
-    file mkdir build/layout
-    gds write build/layout/ldo_ea.gds
+    dict set ports VIN [port_label VIN metal1 0 [expr {$height - $rail}] $width $height 1]
+    dict set ports VSS [port_label VSS metal1 0 0 $width $rail 2]
+    write_cell ldo_ea
+    return $ports
 }
 
 # Pass-gate driver ldo_drv
 
 proc draw_ldo_drv {} {
-    # Mb1
-    set driver_w 3
-    set driver_l 1.5
-    # Mb2
-    set diode_w 2
-    set diode_l 0.5
-    # Mhp
-    set pg_hold_w 1
-    set pg_hold_l 0.5
-    # Mhe
-    set eao_hold_w 1
-    set eao_hold_l 0.5
-    # Rpg in an even number of segments, so that both ends are at the top
-    set rpg_l 220
-    set rpg_segments 10
-
+    # Mb1, Mb2, Mhp and Mhe, and Rpg in an even number of segments so that
+    # both its ends are at the top
+    set size {
+        driver_w 3 driver_l 1.5
+        diode_w 2 diode_l 0.5
+        pg_hold_w 1 pg_hold_l 0.5
+        eao_hold_w 1 eao_hold_l 0.5
+        rpg_l 220 rpg_segments 10
+    }
+    dict with size {}
     set rail 3.0
     set bus 0.5
-    set nfet_pad 0.16
-    set pfet_pad 0.205
 
     load ldo_drv
     units microns
@@ -890,157 +802,118 @@ proc draw_ldo_drv {} {
 
     # NMOS row: Mhe, then Mb1
     set row_y [expr {$rail - 0.35}]
-    set box [place_device sky130_fd_pr__nfet_01v8 eao_hold 1.2 $row_y \
+    set eao_hold [mos sky130_fd_pr__nfet_01v8 eao_hold 1.2 $row_y \
         [list w $eao_hold_w l $eao_hold_l nf 1 topc 1 botc 0 viagl 100]]
-    set eao_hold [mos_frame $box $eao_hold_w top]
-    set box [place_device sky130_fd_pr__nfet_01v8 driver [expr {[lindex $box 2] + 0.3}] $row_y \
+    set driver [mos sky130_fd_pr__nfet_01v8 driver [expr {[dict get $eao_hold x2] + 0.3}] $row_y \
         [list w $driver_w l $driver_l nf 1 topc 0 botc 1 viagb 100]]
-    set driver [mos_frame $box $driver_w bottom]
-    set driver_top [lindex $box 3]
 
     # Enable rails and the PG strap above them
-    set enb_y [on_grid [expr {$driver_top + 0.8}]]
+    set enb_y [on_grid [expr {[dict get $driver y2] + 0.8}]]
     set en_y [expr {$enb_y + 1.0}]
     set pg_y [expr {$en_y + 0.9}]
 
     # PMOS row: Mhp, then Mb2
     set pmos_y [expr {$pg_y + 0.5}]
-    set box [place_device sky130_fd_pr__pfet_01v8 pg_hold 3.0 $pmos_y \
+    set pg_hold [mos sky130_fd_pr__pfet_01v8 pg_hold 3.0 $pmos_y \
         [list w $pg_hold_w l $pg_hold_l nf 1 topc 0 botc 1 viagt 100]]
-    set pg_hold [mos_frame $box $pg_hold_w bottom]
-    set box [place_device sky130_fd_pr__pfet_01v8 diode [lindex $box 2] $pmos_y \
+    set diode [mos sky130_fd_pr__pfet_01v8 diode [dict get $pg_hold x2] $pmos_y \
         [list w $diode_w l $diode_l nf 1 topc 0 botc 1 viagt 100]]
-    set diode [mos_frame $box $diode_w bottom]
-    set pmos_right [lindex $box 2]
 
-    # Rpg array with a dummy column at each end
-    # Columns of the 1.41 um resistor sit 1.89 apart, heads 0.595 to 2.7 inside the ring.
-    set columns [expr {$rpg_segments + 2}]
-    set segment [expr {double($rpg_l) / $rpg_segments}]
-    set rpg_box [place_device sky130_fd_pr__res_high_po_1p41 rpg [expr {$pmos_right + 1.0}] $row_y \
-        [list l $segment nx $columns viagb 100]]
-    lassign $rpg_box rx1 ry1 rx2 ry2
-    set rpg_center [expr {($rx1 + $rx2) / 2.0}]
-    set ring_bottom [expr {$ry1 + 0.265}]
-    set ring_top [expr {$ry2 - 0.265}]
-    for {set i 0} {$i < $columns} {incr i} {
-        set column($i) [expr {$rpg_center + ($i - ($columns - 1) / 2.0) * 1.89}]
-    }
-    set head(bottom) [list [expr {$ring_bottom + 0.595}] [expr {$ring_bottom + 2.7}]]
-    set head(top) [list [expr {$ring_top - 2.7}] [expr {$ring_top - 0.595}]]
-    set last [expr {$columns - 1}]
-    foreach side {bottom top} {
-        lassign $head($side) ya yb
-        set ym [expr {($ya + $yb) / 2.0}]
-        paint_box locali [expr {$rx1 + 0.265}] [expr {$ym - 0.3}] $column(0) [expr {$ym + 0.3}]
-        paint_box locali $column($last) [expr {$ym - 0.3}] [expr {$rx2 - 0.265}] [expr {$ym + 0.3}]
-    }
-
-    # Segments in series, alternating bottom and top joins
-    for {set i 1} {$i < $rpg_segments} {incr i} {
-        set side [expr {$i % 2 ? "bottom" : "top"}]
-        lassign $head($side) ya yb
-        paint_box metal1 $column($i) [expr {$ya + 0.5}] $column([expr {$i + 1}]) [expr {$yb - 0.5}]
-    }
-
-    set width [expr {$rx2 + 0.3}]
-    set height [expr {$ry2 + 0.4 + $rail}]
+    # Rpg array with a dummy column at each end, its segments joined in series
+    set rpg [resistor sky130_fd_pr__res_high_po_1p41 rpg [expr {[dict get $diode x2] + 1.0}] $row_y \
+        [list l [expr {double($rpg_l) / $rpg_segments}] nx [expr {$rpg_segments + 2}] viagb 100]]
+    tie_end_units $rpg
+    chain $rpg 1 $rpg_segments 1 -1 metal1 0.525 1.63 0
+    set column [dict get $rpg units]
+    set width [expr {[dict get $rpg x2] + 0.3}]
+    set height [expr {[dict get $rpg y2] + 0.4 + $rail}]
 
     # Rails
     paint_box metal1 0 0 $width $rail
     paint_box metal2 0 0 $width $rail
     for {set x 1.0} {$x < $width - 0.5} {set x [expr {$x + 4.0}]} {
-        via_pad via1 $x 1.0
+        via via1 $x 1.0
     }
 
     # EAO bar from the Mhe drain to the Mb1 gate
-    lassign [gate_pad $driver $driver_l 1 0 bottom $nfet_pad] x1 x2 y1 y2
-    set drain_x [strip_x [dict get $eao_hold center] $eao_hold_l 1 1]
+    lassign [gate_pad $driver 0] x1 x2 y1 y2
+    set drain_x [strip $eao_hold 1]
     paint_box metal1 [expr {$drain_x - 0.115}] $y1 $x2 $y2
-    vertical metal1 $drain_x $y1 [expr {[dict get $eao_hold bottom] + 0.1}] 0.23
+    wire metal1 0.23 $drain_x $y1 $drain_x [expr {[dict get $eao_hold bottom] + 0.1}]
     set eao_x [expr {($drain_x + $x1) / 2.0}]
     set eao_y [expr {$y1 + 0.115}]
-    via_pad via1 $eao_x $eao_y
-    horizontal metal2 0 $eao_x $eao_y $bus
+    via via1 $eao_x $eao_y
+    wire metal2 $bus 0 $eao_y $eao_x $eao_y
     port_label EAO metal2 0 [expr {$eao_y - $bus / 2.0}] 0.8 [expr {$eao_y + 1.2}] 3
+    dict set ports EAO [list 0 [expr {$eao_y - $bus / 2.0}] 0.8 [expr {$eao_y + $bus / 2.0}]]
 
     # Sources to VSS
-    set source_x [strip_x [dict get $eao_hold center] $eao_hold_l 1 0]
-    vertical metal1 $source_x [expr {$rail - 0.5}] [expr {[dict get $eao_hold bottom] + 0.1}] 0.23
-    set source_x [strip_x [dict get $driver center] $driver_l 1 0]
+    set x [strip $eao_hold 0]
+    wire metal1 0.23 $x [expr {$rail - 0.5}] $x [expr {[dict get $eao_hold bottom] + 0.1}]
+    set x [strip $driver 0]
     set y [expr {[dict get $driver bottom] + 0.3}]
-    via_pad via1 $source_x $y
-    vertical metal2 $source_x [expr {$rail - 0.5}] $y 0.32
+    via via1 $x $y
+    wire metal2 0.32 $x [expr {$rail - 0.5}] $x $y
 
     # ENB and EN rails across the cell
-    horizontal metal2 0 $width $enb_y $bus
-    horizontal metal2 0 $width $en_y $bus
-    port_label ENB metal2 0 [expr {$enb_y - $bus / 2.0}] 1.0 [expr {$enb_y + $bus / 2.0}] 6
-    port_label EN metal2 0 [expr {$en_y - $bus / 2.0}] 1.0 [expr {$en_y + $bus / 2.0}] 5
+    foreach {name y index} [list ENB $enb_y 6 EN $en_y 5] {
+        wire metal2 $bus 0 $y $width $y
+        dict set ports $name [port_label $name metal2 0 [expr {$y - $bus / 2.0}] 1.0 [expr {$y + $bus / 2.0}] $index]
+    }
 
     # Hold gate stubs across both rails
-    lassign [gate_pad $eao_hold $eao_hold_l 1 0 top $nfet_pad] x1 x2 y1 y2
+    lassign [gate_pad $eao_hold 0] x1 x2 y1 y2
     set mhe_x [on_grid [expr {($x1 + $x2) / 2.0}]]
-    vertical metal1 $mhe_x $y1 [expr {$en_y + $bus / 2.0}] 0.32
-    lassign [gate_pad $pg_hold $pg_hold_l 1 0 bottom $pfet_pad] x1 x2 y1 y2
+    wire metal1 0.32 $mhe_x $y1 $mhe_x [expr {$en_y + $bus / 2.0}]
+    lassign [gate_pad $pg_hold 0] x1 x2 y1 y2
     set mhp_x [on_grid [expr {($x1 + $x2) / 2.0}]]
-    vertical metal1 $mhp_x [expr {$enb_y - $bus / 2.0}] $y2 0.32
+    wire metal1 0.32 $mhp_x [expr {$enb_y - $bus / 2.0}] $mhp_x $y2
 
     # Each hold gate reaches its rail through one via
     paint_box via1 [expr {$mhe_x - 0.13}] [expr {$enb_y - 0.13}] [expr {$mhe_x + 0.13}] [expr {$enb_y + 0.13}] ;# Mhe gate on ENB
     paint_box via1 [expr {$mhp_x - 0.13}] [expr {$en_y - 0.13}] [expr {$mhp_x + 0.13}] [expr {$en_y + 0.13}] ;# Mhp gate on EN
 
     # PG from the Mb1 drain to the Mb2 gate, the hold and diode drains and Rpg
-    lassign [gate_pad $diode $diode_l 1 0 bottom $pfet_pad] x1 x2 y1 y2
-    set riser_x [strip_x [dict get $driver center] $driver_l 1 1]
-    vertical metal1 $riser_x [expr {[dict get $driver top] - 0.1}] $y2 0.23
+    lassign [gate_pad $diode 0] x1 x2 y1 y2
+    set riser_x [strip $driver 1]
+    wire metal1 0.23 $riser_x [expr {[dict get $driver top] - 0.1}] $riser_x $y2
     paint_box metal1 $riser_x $y1 $x2 $y2
-    via_pad via1 $riser_x $pg_y
-    set hold_drain [strip_x [dict get $pg_hold center] $pg_hold_l 1 1]
-    set diode_drain [strip_x [dict get $diode center] $diode_l 1 1]
-    set y [expr {[dict get $pg_hold bottom] + 0.3}]
-    via_pad via1 $hold_drain $y
-    vertical metal2 $hold_drain $pg_y $y 0.32
-    set rpg_y [expr {([lindex $head(top) 0] + [lindex $head(top) 1]) / 2.0}]
-    via_pad via1 $diode_drain [expr {[dict get $diode bottom] + 0.3}]
-    vertical metal2 $diode_drain $pg_y $rpg_y 0.32
-    horizontal metal2 $hold_drain $diode_drain $pg_y $bus
-    horizontal metal2 $diode_drain $width $rpg_y $bus
-    via_pad via1 $column(1) $rpg_y
+    via via1 $riser_x $pg_y
+    set hold_drain [strip $pg_hold 1]
+    set diode_drain [strip $diode 1]
+    lassign [dict get $rpg high] ya yb
+    set rpg_y [expr {($ya + $yb) / 2.0}]
+    foreach {dev x to} [list $pg_hold $hold_drain $pg_y $diode $diode_drain $rpg_y] {
+        set y [expr {[dict get $dev bottom] + 0.3}]
+        via via1 $x $y
+        wire metal2 0.32 $x $y $x $to
+    }
+    wire metal2 0.32 $diode_drain $pg_y $diode_drain $rpg_y
+    wire metal2 $bus $hold_drain $pg_y $diode_drain $pg_y
+    wire metal2 $bus $diode_drain $rpg_y $width $rpg_y
+    via via1 [lindex $column 1] $rpg_y
 
     # VIN to the PMOS sources and the far end of Rpg
-    foreach frame [list $pg_hold $diode] l [list $pg_hold_l $diode_l] {
-        set x [strip_x [dict get $frame center] $l 1 0]
-        vertical metal1 $x [expr {[dict get $frame top] - 0.1}] [dict get $frame ring_top] 0.23
-        vertical metal1 $x [dict get $frame ring_top] [expr {$height - 1.0}] 0.5
+    foreach dev [list $pg_hold $diode] {
+        set x [strip $dev 0]
+        wire metal1 0.23 $x [expr {[dict get $dev top] - 0.1}] $x [dict get $dev ring_top]
+        wire metal1 0.5 $x [dict get $dev ring_top] $x [expr {$height - 1.0}]
     }
-    vertical metal1 $column($rpg_segments) [lindex $head(top) 0] [expr {$height - 1.0}] 1.31
+    set x [lindex $column $rpg_segments]
+    wire metal1 1.31 $x $ya $x [expr {$height - 1.0}]
 
-    port_label VIN metal1 0 [expr {$height - $rail}] $width $height 1
-    port_label VSS metal1 0 0 $width $rail 2
-    port_label PG metal2 [expr {$width - 1.0}] [expr {$rpg_y - $bus / 2.0}] $width [expr {$rpg_y + $bus / 2.0}] 4
-
-    select top cell
-    file mkdir build/layout
-    gds write build/layout/ldo_drv.gds
+    dict set ports VIN [port_label VIN metal1 0 [expr {$height - $rail}] $width $height 1]
+    dict set ports VSS [port_label VSS metal1 0 0 $width $rail 2]
+    dict set ports PG [port_label PG metal2 [expr {$width - 1.0}] [expr {$rpg_y - $bus / 2.0}] $width [expr {$rpg_y + $bus / 2.0}] 4]
+    write_cell ldo_drv
+    return $ports
 }
 
-# Layout of ldo_pass: pass device MP, well clamp MC, well resistor R1 and well capacitor C1
-
-# Turn a placed device a quarter clockwise, keeping its lower-left corner at x y
-proc pass_turn_device {name x y} {
-    select cell $name
-    clockwise 90
-    move to ${x}um ${y}um
-    units microns
-    set bbox [box values]
-    select clear
-    return $bbox
-}
+# Pass cell ldo_pass: pass device MP, well clamp MC, well resistor R1 and well capacitor C1
 
 # Tap ring of 0.4 um sides whose outer edge is the given box. The contact
 # strips stop short of the corners so that no cut array is L-shaped.
-proc pass_tap_ring {diffusion contact x1 y1 x2 y2} {
+proc tap_ring {diffusion contact x1 y1 x2 y2} {
     set side 0.4
     set inset 0.115
     set xi1 [expr {$x1 + $side}]
@@ -1060,38 +933,27 @@ proc pass_tap_ring {diffusion contact x1 y1 x2 y2} {
 }
 
 proc draw_ldo_pass {} {
-    # device sizes
-    set mp_w 5
-    set mp_l 0.18
-    set mp_columns 9
-    set mp_fingers 40            ;# per column, 9 x 40 = 360 fingers
-    set mc_w 5
-    set mc_l 0.15
-    set mc_fingers 40
-    set r1_length 250
-    set r1_segments 10
-    set c1_size 30               ;# four units as a 2 x 2 array
-
-    # The generator places 5 um fingers at this pitch for L up to 0.18 um,
-    # with poly contacts alternating between the two ends of the fingers.
-    set pitch 0.48
+    # MP as 9 columns of 40 fingers, MC, R1 in segments, C1 as a 2 x 2 array
+    set size {
+        mp_w 5 mp_l 0.18 mp_columns 9 mp_fingers 40
+        mc_w 5 mc_l 0.15 mc_fingers 40
+        r1_length 250 r1_segments 10
+        c1_size 30
+    }
+    dict with size {}
 
     units microns
     snap internal
     cellname create ldo_pass
     load ldo_pass
 
-    # floor plan
+    # Floor plan
     set cell_width 66.0
     set vss_top 3.0
     set vout_bottom 3.5
-    set column_width [expr {$mp_w + 1.0}]
     set column_pitch 6.4
-    set column_height [expr {$mp_fingers * $pitch + 0.65}]
     set array_x 3.5
     set array_y 8.3
-    set array_right [expr {$array_x + ($mp_columns - 1) * $column_pitch + $column_width}]
-    set array_top [expr {$array_y + $column_height}]
     set half [expr {$mp_w / 2.0}]
 
     # The generator draws the 2 x 2 MIM array about its centre, with metal3
@@ -1106,13 +968,15 @@ proc draw_ldo_pass {} {
     set vin_bottom [expr {$bar_y2 + 0.5}]
     set cell_height [expr {$vin_bottom + 6.0}]
 
-    # pass device columns
+    # Pass device columns
+    # Fingers this short get their poly contacts at alternate ends.
     for {set k 0} {$k < $mp_columns} {incr k} {
-        set x [expr {$array_x + $k * $column_pitch}]
-        place_device sky130_fd_pr__pfet_01v8 mp$k $x $array_y \
-            [list w $mp_w l $mp_l nf $mp_fingers guard 0]
-        pass_turn_device mp$k $x $array_y
+        set mp($k) [mos sky130_fd_pr__pfet_01v8 mp$k [expr {$array_x + $k * $column_pitch}] $array_y \
+            [list w $mp_w l $mp_l nf $mp_fingers guard 0] clockwise]
+        lappend centres [dict get $mp($k) cx]
     }
+    set array_right [dict get $mp([expr {$mp_columns - 1}]) x2]
+    set array_top [dict get $mp(0) y2]
 
     # NW well and its tap ring
     set ring_x1 [expr {$array_x - 1.3}]
@@ -1120,49 +984,41 @@ proc draw_ldo_pass {} {
     set ring_x2 [expr {$array_right + 1.2}]
     set ring_y2 [expr {$array_top + 1.05}]
     paint_box nwell [expr {$ring_x1 - 0.2}] [expr {$ring_y1 - 0.2}] [expr {$ring_x2 + 0.2}] [expr {$ring_y2 + 0.2}]
-    pass_tap_ring nsubdiff nsubdiffcont $ring_x1 $ring_y1 $ring_x2 $ring_y2
+    tap_ring nsubdiff nsubdiffcont $ring_x1 $ring_y1 $ring_x2 $ring_y2
     set strap_y1 [expr {$array_y + 2.7}]
     paint_box metal1 $ring_x1 $strap_y1 [expr {$ring_x1 + 0.4}] $ring_y2
     paint_box mcon [expr {$ring_x1 + 0.115}] [expr {$strap_y1 + 0.2}] [expr {$ring_x1 + 0.285}] [expr {$ring_y2 - 0.6}]
     paint_box metal1 $ring_x1 [expr {$ring_y2 - 0.4}] $ring_x2 $ring_y2
     paint_box mcon [expr {$ring_x1 + 0.6}] [expr {$ring_y2 - 0.285}] [expr {$ring_x2 - 0.2}] [expr {$ring_y2 - 0.115}]
 
-    # substrate ring on VSS
+    # Substrate ring on VSS
     set sub_x1 [expr {$ring_x1 - 1.4}]
     set sub_x2 [expr {$ring_x2 + 1.2}]
     set sub_y2 [expr {$ring_y2 + 1.2}]
-    pass_tap_ring psubdiff psubdiffcont $sub_x1 1.3 $sub_x2 $sub_y2
+    tap_ring psubdiff psubdiffcont $sub_x1 1.3 $sub_x2 $sub_y2
     paint_box mcon [expr {$sub_x1 + 0.6}] 1.415 [expr {$sub_x2 - 0.6}] 1.585
 
-    # rails
+    # Rails
     foreach layer {metal1 metal2} {
         paint_box $layer 0 0 $cell_width $vss_top
         paint_box $layer 0 $vin_bottom $cell_width $cell_height
     }
-    paint_box via1 0.3 0.3 [expr {$cell_width - 0.3}] 0.8
-    paint_box via1 0.3 2.2 [expr {$cell_width - 0.3}] 2.7
-    paint_box via1 0.3 [expr {$vin_bottom + 0.5}] [expr {$cell_width - 0.3}] [expr {$vin_bottom + 1.0}]
-    paint_box via1 0.3 [expr {$cell_height - 1.0}] [expr {$cell_width - 0.3}] [expr {$cell_height - 0.5}]
+    foreach y [list 0.3 2.2 [expr {$vin_bottom + 0.5}] [expr {$cell_height - 1.0}]] {
+        paint_box via1 0.3 $y [expr {$cell_width - 0.3}] [expr {$y + 0.5}]
+    }
     set vout_top [expr {$array_y + 0.2}]
     paint_box metal2 0 $vout_bottom $cell_width $vout_top
 
-    # Source and drain bands on metal2. Each column has its sources on one
-    # half and its drains on the other, mirrored from column to column, so
-    # neighbouring halves of the same net share one band 6 um wide. Sources
-    # rise into the VIN plate above the array and drains fall onto the VOUT rail.
+    # Source and drain bands on metal2
+    # Each column has its sources on one half and its drains on the other,
+    # mirrored from column to column, so neighbouring halves of the same net
+    # share one band 6 um wide. Sources rise into the VIN plate above the
+    # array and drains fall onto the VOUT rail.
     set plate_y [expr {$array_top + 0.25}]
     paint_box metal2 [expr {$array_x - 0.3}] $plate_y $cell_width $vin_bottom
     for {set band 0} {$band <= $mp_columns} {incr band} {
-        if {$band == 0} {
-            set left [expr {$array_x - 0.3}]
-        } else {
-            set left [expr {$array_x + $column_width / 2.0 + ($band - 1) * $column_pitch + 0.15}]
-        }
-        if {$band == $mp_columns} {
-            set right [expr {$array_right + 0.3}]
-        } else {
-            set right [expr {$array_x + $column_width / 2.0 + $band * $column_pitch - 0.15}]
-        }
+        set left [expr {$band == 0 ? $array_x - 0.3 : [lindex $centres [expr {$band - 1}]] + 0.15}]
+        set right [expr {$band == $mp_columns ? $array_right + 0.3 : [lindex $centres $band] - 0.15}]
         if {$band % 2 == 0} {
             paint_box metal2 $left [expr {$array_y + 0.5}] $right $plate_y
         } else {
@@ -1172,9 +1028,9 @@ proc draw_ldo_pass {} {
 
     # Via1 rows: odd stripes are sources, even stripes (both ends) drains
     for {set k 0} {$k < $mp_columns} {incr k} {
-        set cx [expr {$array_x + $column_width / 2.0 + $k * $column_pitch}]
+        set cx [lindex $centres $k]
         for {set stripe 0} {$stripe <= $mp_fingers} {incr stripe} {
-            set y [expr {$array_y + 0.325 + $stripe * $pitch}]
+            set y [strip $mp($k) $stripe]
             if {($stripe + $k) % 2 == 1} {
                 paint_box via1 [expr {$cx - $half + 0.05}] [expr {$y - 0.13}] [expr {$cx - 0.3}] [expr {$y + 0.13}]
             } else {
@@ -1186,42 +1042,37 @@ proc draw_ldo_pass {} {
     # Gate straps on both sides of every column, down to the PG bus
     set pg_y1 [expr {$array_y - 1.4}]
     set pg_y2 [expr {$array_y - 0.8}]
-    set pad_bottom [expr {$array_y + 0.42}]
-    set pad_top [expr {$array_y + 0.71 + ($mp_fingers - 1) * $pitch}]
-    for {set k 0} {$k < $mp_columns} {incr k} {
-        set cx [expr {$array_x + $column_width / 2.0 + $k * $column_pitch}]
+    set pad_bottom [expr {[strip $mp(0) 0] + 0.095}]
+    set pad_top [expr {[strip $mp(0) [expr {$mp_fingers - 1}]] + 0.385}]
+    foreach cx $centres {
         foreach sign {-1 1} {
-            set inner [expr {$cx + $sign * ($half + 0.205)}]
-            set outer [expr {$cx + $sign * ($half + 0.435)}]
-            paint_box metal1 [expr {min($inner, $outer)}] $pg_y1 [expr {max($inner, $outer)}] $pad_top
-            set inner [expr {$cx + $sign * ($half + 0.235)}]
-            set outer [expr {$cx + $sign * ($half + 0.405)}]
-            paint_box li [expr {min($inner, $outer)}] $pad_bottom [expr {max($inner, $outer)}] $pad_top
+            paint_box metal1 [expr {$cx + $sign * ($half + 0.205)}] $pg_y1 [expr {$cx + $sign * ($half + 0.435)}] $pad_top
+            paint_box li [expr {$cx + $sign * ($half + 0.235)}] $pad_bottom [expr {$cx + $sign * ($half + 0.405)}] $pad_top
         }
     }
-    set pg_right [expr {$array_right - ($column_width / 2.0 - $half) + 0.435}]
-    paint_box metal1 0 $pg_y1 $pg_right $pg_y2
+    paint_box metal1 0 $pg_y1 [expr {[lindex $centres end] + $half + 0.435}] $pg_y2
 
     # NW well clamp in its own well on VIN, hvt so that it does not clip NW
     # when the overshoot lifts NW above VIN (same finger pitch as the standard device)
     set mc_x 4.0
     set mc_y [expr {$sub_y2 + 1.8}]
-    set bbox [place_device sky130_fd_pr__pfet_01v8_hvt mc $mc_x $mc_y \
-        [list w $mc_w l $mc_l nf $mc_fingers guard 0 viagate 0]]
-    set mc_right [lindex $bbox 2]
-    set mc_top [lindex $bbox 3]
+    set mc [mos sky130_fd_pr__pfet_01v8_hvt mc $mc_x $mc_y [list w $mc_w l $mc_l nf $mc_fingers guard 0 viagate 0]]
+    set mc_right [dict get $mc x2]
+    set mc_top [dict get $mc y2]
     paint_box nwell [expr {$mc_x - 1.6}] [expr {$mc_y - 1.2}] [expr {$mc_right + 1.6}] [expr {$mc_top + 1.0}]
-    pass_tap_ring nsubdiff nsubdiffcont [expr {$mc_x - 1.2}] [expr {$mc_y - 1.0}] [expr {$mc_right + 1.2}] [expr {$mc_top + 0.8}]
+    tap_ring nsubdiff nsubdiffcont [expr {$mc_x - 1.2}] [expr {$mc_y - 1.0}] [expr {$mc_right + 1.2}] [expr {$mc_top + 0.8}]
     paint_box mcon $mc_x [expr {$mc_top + 0.515}] $mc_right [expr {$mc_top + 0.685}]
     paint_box metal1 [expr {$mc_x - 1.2}] [expr {$mc_top + 0.4}] [expr {$mc_right + 1.2}] [expr {$mc_top + 0.8}]
     paint_box via1 $mc_x [expr {$mc_top + 0.45}] $mc_right [expr {$mc_top + 0.75}]
 
     # MC gate EN on li around the row, out on metal1 to the left edge
     set gate_left [expr {$mc_x - 0.35}]
-    set gate_right [expr {$mc_x + 0.73 + ($mc_fingers - 1) * $pitch}]
-    paint_box li $gate_left [expr {$mc_y + 0.095}] $gate_right [expr {$mc_y + 0.265}]
-    paint_box li $gate_left [expr {$mc_y + 5.735}] $gate_right [expr {$mc_y + 5.905}]
-    paint_box li $gate_left [expr {$mc_y + 0.095}] [expr {$mc_x - 0.1}] [expr {$mc_y + 5.905}]
+    set gate_right [expr {[strip $mc [expr {$mc_fingers - 1}]] + 0.405}]
+    set bottom [dict get $mc bottom]
+    set top [dict get $mc top]
+    paint_box li $gate_left [expr {$bottom - 0.405}] $gate_right [expr {$bottom - 0.235}]
+    paint_box li $gate_left [expr {$top + 0.235}] $gate_right [expr {$top + 0.405}]
+    paint_box li $gate_left [expr {$bottom - 0.405}] [expr {$mc_x - 0.1}] [expr {$top + 0.405}]
     set en_y [expr {$mc_y + 3.0}]
     paint_box mcon [expr {$mc_x - 0.31}] [expr {$en_y - 0.085}] [expr {$mc_x - 0.14}] [expr {$en_y + 0.085}]
 
@@ -1229,32 +1080,20 @@ proc draw_ldo_pass {} {
     set nw_bar_y1 [expr {$sub_y2 + 0.5}]
     set nw_bar_y2 [expr {$sub_y2 + 1.2}]
     for {set stripe 0} {$stripe <= $mc_fingers} {incr stripe} {
-        set x [expr {$mc_x + 0.325 + $stripe * $pitch}]
+        set x [strip $mc $stripe]
         if {$stripe % 2 == 1} {
-            paint_box via1 [expr {$x - 0.13}] [expr {$mc_y + 0.6}] [expr {$x + 0.13}] [expr {$mc_y + 5.4}]
+            paint_box via1 [expr {$x - 0.13}] [expr {$bottom + 0.1}] [expr {$x + 0.13}] [expr {$top - 0.1}]
         } else {
-            paint_box metal1 [expr {$x - 0.115}] [expr {$nw_bar_y2 - 0.2}] [expr {$x + 0.115}] [expr {$mc_y + 0.6}]
+            paint_box metal1 [expr {$x - 0.115}] [expr {$nw_bar_y2 - 0.2}] [expr {$x + 0.115}] [expr {$bottom + 0.1}]
         }
     }
 
     # R1 as straight segments in series, joined on li at alternate ends
     set r1_x 27.0
     set r1_step 1.5
-    set r1_piece [expr {double($r1_length) / $r1_segments}]
-    for {set i 0} {$i < $r1_segments} {incr i} {
-        set bbox [place_device sky130_fd_pr__res_high_po_0p35 r1_$i [expr {$r1_x + $i * $r1_step}] $mc_y \
-            [list l $r1_piece guard 0]]
-    }
-    set r1_top [lindex $bbox 3]
-    for {set i 0} {$i < $r1_segments - 1} {incr i} {
-        set x1 [expr {$r1_x + $i * $r1_step}]
-        set x2 [expr {$x1 + $r1_step + 0.35}]
-        if {$i % 2 == 0} {
-            paint_box li $x1 [expr {$r1_top - 1.0}] $x2 [expr {$r1_top - 0.4}]
-        } else {
-            paint_box li $x1 [expr {$mc_y + 0.4}] $x2 [expr {$mc_y + 1.0}]
-        }
-    }
+    set r1 [resistor sky130_fd_pr__res_high_po_0p35 r1 $r1_x $mc_y \
+        [list l [expr {double($r1_length) / $r1_segments}] guard 0 nx $r1_segments step $r1_step]]
+    chain $r1 0 [expr {$r1_segments - 1}] 1 1 li 1.16 1.76 0.175
     set r1_last [expr {$r1_x + ($r1_segments - 1) * $r1_step}]
 
     # R1 ends: li runs down off the poly contact, because mcon must not sit on it
@@ -1267,15 +1106,16 @@ proc draw_ldo_pass {} {
     paint_box via1 $r1_last [expr {$nw_bar_y1 + 0.05}] [expr {$r1_last + 0.35}] [expr {$nw_bar_y2 - 0.05}]
 
     # NW net: bar under MC and R1, line down the left edge
+    set nw_line [list 0 [expr {$vout_top + 0.5}] [expr {$ring_x1 + 0.6}] [expr {$vin_bottom - 0.5}]]
     paint_box metal1 0.5 $nw_bar_y1 [expr {$r1_x + 0.35}] $nw_bar_y2
-    paint_box metal2 0 [expr {$vout_top + 0.5}] [expr {$ring_x1 + 0.6}] [expr {$vin_bottom - 0.5}]
+    paint_box metal2 {*}$nw_line
     paint_box via1 0.6 [expr {$nw_bar_y1 + 0.1}] [expr {$ring_x1 + 0.4}] [expr {$nw_bar_y2 - 0.1}]
 
     # Well tap strap: this via alone joins the NW tap ring to the NW line.
     paint_box via1 2.2 18.0 2.6 20.0
 
     # C1 over the array, bottom plates on VOUT, top plates on NW
-    place_device sky130_fd_pr__cap_mim_m3_1 c1 [expr {$mim_x - $mim_reach}] [expr {$mim_y - $mim_stub}] \
+    place sky130_fd_pr__cap_mim_m3_1 c1 [expr {$mim_x - $mim_reach}] [expr {$mim_y - $mim_stub}] \
         [list w $c1_size l $c1_size nx 2 ny 2]
     paint_box metal3 [expr {$mim_x - $mim_reach}] $vout_bottom [expr {$mim_x + $mim_reach}] [expr {$mim_y + $c1_size + 1.0}]
     paint_box via2 [expr {$mim_x - $mim_reach + 0.46}] [expr {$vout_bottom + 0.15}] [expr {$mim_x + $mim_reach - 0.46}] [expr {$vout_bottom + 0.45}]
@@ -1291,18 +1131,18 @@ proc draw_ldo_pass {} {
     paint_box via2 0.3 [expr {$bar_y1 + 0.2}] 1.2 [expr {$bar_y2 - 0.1}]
     paint_box via3 1.5 [expr {$bar_y1 + 0.2}] 2.5 [expr {$bar_y2 - 0.1}]
 
-    # ports
+    # Ports
+    # VIN is reached from the right edge anywhere on the plate above the array.
     port_label VIN metal2 0 $vin_bottom $cell_width $cell_height 1
-    port_label VSS metal2 0 0 $cell_width $vss_top 2
-    port_label PG metal1 0 $pg_y1 1.0 $pg_y2 3
-    port_label VOUT metal2 0 $vout_bottom $cell_width $vout_top 4
-    port_label EN metal1 0 [expr {$en_y - 0.25}] [expr {$mc_x - 0.08}] [expr {$en_y + 0.25}] 5
-    port_label NW metal2 0 [expr {$vout_top + 0.5}] [expr {$ring_x1 + 0.6}] [expr {$vin_bottom - 0.5}] 6
-
-    file mkdir build/layout
-    gds write build/layout/ldo_pass.gds
+    dict set ports VIN [list [expr {$array_x - 0.3}] $plate_y $cell_width $cell_height]
+    dict set ports VSS [port_label VSS metal2 0 0 $cell_width $vss_top 2]
+    dict set ports PG [port_label PG metal1 0 $pg_y1 1.0 $pg_y2 3]
+    dict set ports VOUT [port_label VOUT metal2 0 $vout_bottom $cell_width $vout_top 4]
+    dict set ports EN [port_label EN metal1 0 [expr {$en_y - 0.25}] [expr {$mc_x - 0.08}] [expr {$en_y + 0.25}] 5]
+    dict set ports NW [port_label NW metal2 {*}$nw_line 6]
+    write_cell ldo_pass
+    return $ports
 }
-
 # Feedback divider ldo_fb
 
 # Rectangle between lo and hi beyond the upper (s = 1) or lower (s = -1) heads
