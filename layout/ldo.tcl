@@ -200,6 +200,7 @@ proc head_band {res side lo hi a b} {
     set head [dict get $res head]
     set c1 [expr {$across + $side * ($head + $lo)}]
     set c2 [expr {$across + $side * ($head + $hi)}]
+    lassign [list [expr {min($c1, $c2)}] [expr {max($c1, $c2)}]] c1 c2
     if {[dict get $res turned]} {
         return [list $c1 $a $c2 $b]
     }
@@ -225,10 +226,6 @@ proc write_cell {name} {
     select top cell
     file mkdir build/layout
     gds write build/layout/$name.gds
-}
-
-proc place_device {type name x y params} {
-    return [place $type $name $x $y $params]
 }
 
 # Bias, cascode bias and reference soft start ldo_bias
@@ -618,10 +615,8 @@ proc draw_ldo_ea {} {
     # NB gate bar of tail and sinks
     lassign [gate_pad $sink 0] - - bar_y1 bar_y2
     paint_box metal1 0 $bar_y1 [expr {[strip $sink 8] - 0.165}] $bar_y2
-    set nb [expr {$bar_y1 + 0.115}]
-    via via1 0.4 $nb
-    dict set ports NB [list 0.24 [expr {$nb - 0.16}] 0.56 [expr {$nb + 0.16}]]
-    port_label NB metal2 0 [expr {$bar_y1 - 0.045}] 0.8 [expr {$bar_y1 + 1.2}] 5
+    via via1 0.4 [expr {$bar_y1 + 0.115}]
+    dict set ports NB [port_label NB metal2 0 [expr {$bar_y1 - 0.045}] 0.8 [expr {$bar_y1 + 1.2}] 5]
 
     # Sources of tail and sinks down to VSS
     foreach {device strips} [list $tail {1 3} $sink {0 2 4 6 8}] {
@@ -844,8 +839,7 @@ proc draw_ldo_drv {} {
     set eao_y [expr {$y1 + 0.115}]
     via via1 $eao_x $eao_y
     wire metal2 $bus 0 $eao_y $eao_x $eao_y
-    port_label EAO metal2 0 [expr {$eao_y - $bus / 2.0}] 0.8 [expr {$eao_y + 1.2}] 3
-    dict set ports EAO [list 0 [expr {$eao_y - $bus / 2.0}] 0.8 [expr {$eao_y + $bus / 2.0}]]
+    dict set ports EAO [port_label EAO metal2 0 [expr {$eao_y - $bus / 2.0}] 0.8 [expr {$eao_y + 1.2}] 3]
 
     # Sources to VSS
     set x [strip $eao_hold 0]
@@ -1132,9 +1126,9 @@ proc draw_ldo_pass {} {
     paint_box via3 1.5 [expr {$bar_y1 + 0.2}] 2.5 [expr {$bar_y2 - 0.1}]
 
     # Ports
-    # VIN is reached from the right edge anywhere on the plate above the array.
-    port_label VIN metal2 0 $vin_bottom $cell_width $cell_height 1
-    dict set ports VIN [list [expr {$array_x - 0.3}] $plate_y $cell_width $cell_height]
+    # The top cell also takes VIN from the plate above the array.
+    dict set ports VIN [port_label VIN metal2 0 $vin_bottom $cell_width $cell_height 1]
+    dict set ports VIN_plate [list [expr {$array_x - 0.3}] $plate_y $cell_width $vin_bottom]
     dict set ports VSS [port_label VSS metal2 0 0 $cell_width $vss_top 2]
     dict set ports PG [port_label PG metal1 0 $pg_y1 1.0 $pg_y2 3]
     dict set ports VOUT [port_label VOUT metal2 0 $vout_bottom $cell_width $vout_top 4]
@@ -1143,14 +1137,8 @@ proc draw_ldo_pass {} {
     write_cell ldo_pass
     return $ports
 }
-# Feedback divider ldo_fb
 
-# Rectangle between lo and hi beyond the upper (s = 1) or lower (s = -1) heads
-proc divider_band {yc head s lo hi} {
-    set y1 [expr {$yc + $s * ($head + $lo)}]
-    set y2 [expr {$yc + $s * ($head + $hi)}]
-    return [list [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
-}
+# Feedback divider ldo_fb
 
 proc draw_ldo_fb {} {
     set length 52.5
@@ -1158,24 +1146,17 @@ proc draw_ldo_fb {} {
     set above 5
 
     set rail 2.0
-    set pitch 1.89
     set band 0.6
-    set via 0.26
 
     load ldo_fb
     units microns
 
     # Resistor array
-    # Columns run dummy, a0, b0, a1, b1 ... and a dummy again. The kit draws
-    # every unit 0.08 um short at each end, so the heads are found from that.
+    # Columns run dummy, a0, b0, a1, b1 ... and a dummy again.
     set columns [expr {2 * $units + 2}]
-    set bbox [place_device sky130_fd_pr__res_high_po_1p41 array 0 [expr {$rail - 0.3}] \
+    set array [resistor sky130_fd_pr__res_high_po_1p41 array 0 [expr {$rail - 0.3}] \
         [list l $length nx $columns m 1 viagb 100 viagt 100]]
-    lassign $bbox left bottom right top
-    set xc [expr {($left + $right) / 2.0}]
-    set yc [expr {($bottom + $top) / 2.0}]
-    set head [expr {$length / 2.0 - 0.08}]
-    set first [expr {$xc - ($columns - 1) * $pitch / 2.0}]
+    set xs [dict get $array units]
 
     # Which head holds node j, counted from the VSNS end
     set side {}
@@ -1183,70 +1164,41 @@ proc draw_ldo_fb {} {
         lappend side [expr {($units - $j) % 2 == 0 ? -1 : 1}]
     }
 
-    # Strap bands, string a outside and b inside
-    foreach string {a b} offset {1 2} lo {1.4 0.2} {
-        set bandlo($string) $lo
-        set column($string) $offset
-    }
-
-    # Series straps on met2
+    # Series straps on met2, string a outside and b inside
     # Node j joins units j-1 and j of a string, so node 0 (VSNS) is a stub.
-    foreach string {a b} {
-        set lo $bandlo($string)
+    foreach column {1 2} lo {1.4 0.2} {
         for {set j 0} {$j < $units} {incr j} {
             set s [lindex $side $j]
-            set x [expr {$first + ($column($string) + 2 * $j) * $pitch}]
-            set xprev [expr {$j > 0 ? $x - 2 * $pitch : $x}]
-            lassign [divider_band $yc $head $s $lo [expr {$lo + $band}]] y1 y2
-            paint_box metal2 [expr {$xprev - 0.3}] $y1 [expr {$x + 0.3}] $y2
-            lassign [divider_band $yc $head $s [expr {$lo + 0.17}] [expr {$lo + 0.17 + $via}]] y1 y2
-            foreach xv [list $xprev $x] {
-                paint_box via1 [expr {$xv - $via / 2}] $y1 [expr {$xv + $via / 2}] $y2
+            set x [lindex $xs [expr {$column + 2 * $j}]]
+            set previous [lindex $xs [expr {$column + 2 * max($j - 1, 0)}]]
+            paint_box metal2 {*}[head_band $array $s $lo [expr {$lo + $band}] [expr {$previous - 0.3}] [expr {$x + 0.3}]]
+            foreach xv [list $previous $x] {
+                paint_box via1 {*}[head_band $array $s [expr {$lo + 0.17}] [expr {$lo + 0.43}] [expr {$xv - 0.13}] [expr {$xv + 0.13}]]
             }
         }
     }
 
     # Heads tied to the guard ring
     # Both dummies and the VSS end of each string reach the ring's met1 directly.
-    set tied [list 0 [expr {$columns - 1}]]
-    set ends [list 0 [expr {$columns - 1}] [expr {2 * $units - 1}] [expr {2 * $units}]]
-    foreach col $ends {
-        set x [expr {$first + $col * $pitch}]
-        set sides [lindex $side $units]
-        if {$col in $tied} {
-            set sides {-1 1}
-        }
+    foreach column [list 0 [expr {$columns - 1}] [expr {2 * $units - 1}] [expr {2 * $units}]] {
+        set x [lindex $xs $column]
+        set sides [expr {$column in [list 0 [expr {$columns - 1}]] ? {-1 1} : [lindex $side $units]}]
         foreach s $sides {
-            lassign [divider_band $yc $head $s 1.0 2.7] y1 y2
-            paint_box metal1 [expr {$x - 0.655}] $y1 [expr {$x + 0.655}] $y2
+            paint_box metal1 {*}[head_band $array $s 1.0 2.7 [expr {$x - 0.655}] [expr {$x + 0.655}]]
         }
     }
 
-    # VSNS and FB nodes
-    set ports {}
-    set s [lindex $side 0]
-    set x1 [expr {$first + $pitch - 0.3}]
-    set x2 [expr {$first + 2 * $pitch + 0.3}]
-    lassign [divider_band $yc $head $s 0.2 2.0] y1 y2
-    paint_box metal2 $x1 $y1 $x2 $y2
-    lappend ports VSNS 1 $s $x1 $y1 $x2 $y2
-
-    set s [lindex $side $above]
-    set x [expr {$first + (2 * $above + 1) * $pitch}]
-    set x1 [expr {$x - 0.3}]
-    set x2 [expr {$x + 0.3}]
-    lassign [divider_band $yc $head $s 0.2 2.0] y1 y2
-    paint_box metal2 $x1 $y1 $x2 $y2
-    lappend ports FB 2 $s $x1 $y1 $x2 $y2
-
-    # Port pads above the array
+    # VSNS and FB nodes, brought to port pads above the array
     # A node on the lower heads climbs over the array on met3.
-    set padlo [expr {$top + 0.2}]
+    set padlo [expr {[dict get $array y2] + 0.2}]
     set padhi [expr {$padlo + 1.2}]
-    foreach {name index s x1 y1 x2 y2} $ports {
+    foreach {name index s x1 x2} [list \
+            VSNS 1 [lindex $side 0] [expr {[lindex $xs 1] - 0.3}] [expr {[lindex $xs 2] + 0.3}] \
+            FB 2 [lindex $side $above] [expr {[lindex $xs [expr {2 * $above + 1}]] - 0.3}] \
+                [expr {[lindex $xs [expr {2 * $above + 1}]] + 0.3}]] {
+        lassign [head_band $array $s 0.2 2.0 $x1 $x2] - y1 - y2
+        paint_box metal2 $x1 $y1 $x2 $y2
         set xm [expr {($x1 + $x2) / 2.0}]
-        set px1 [expr {min($x1, $xm - 0.6)}]
-        set px2 [expr {max($x2, $xm + 0.6)}]
         if {$s > 0} {
             paint_box metal2 $x1 $y1 $x2 $padlo
         } else {
@@ -1254,64 +1206,50 @@ proc draw_ldo_fb {} {
             paint_box via2 [expr {$xm - 0.2}] [expr {$y1 + 0.4}] [expr {$xm + 0.2}] [expr {$y1 + 0.8}]
             paint_box via2 [expr {$xm - 0.2}] [expr {$padlo + 0.3}] [expr {$xm + 0.2}] [expr {$padlo + 0.7}]
         }
-        port_label $name metal2 $px1 $padlo $px2 $padhi $index
+        dict set ports $name [port_label $name metal2 [expr {min($x1, $xm - 0.6)}] $padlo [expr {max($x2, $xm + 0.6)}] $padhi $index]
     }
 
-    # VSS rail
-    port_label VSS metal1 $left 0 $right $rail 3
-
-    select top cell
-    file mkdir build/layout
-    gds write build/layout/ldo_fb.gds
+    dict set ports VSS [port_label VSS metal1 [dict get $array x1] 0 [dict get $array x2] $rail 3]
+    write_cell ldo_fb
+    return $ports
 }
 
 # Top cell ldo
 
-# Place a leaf with its lower-left corner at x y, upside down or mirrored
-# left to right if asked, and return its bounding box
-proc top_place {cell id x y {orient none}} {
-    box values 0 0 0 0
-    getcell $cell
-    identify $id
-    select cell $id
-    switch $orient {
-        flip {upsidedown}
-        mirror {sideways}
-    }
-    move to [format %.3fum $x] [format %.3fum $y]
-    select cell $id
-    set bbox [box values]
-    select clear
-    return $bbox
+# Place a drawn leaf, turned upside down (flip) or left to right (mirror) in
+# its box if asked, and return its port rectangles in the top cell with its
+# box under the key box
+proc leaf {leaves cell id x y {turn {}}} {
+    set bbox [place $cell $id $x $y {} $turn]
+    lassign $bbox left bottom right top
+    set ports [dict map {name rect} [dict get $leaves $cell] {
+        lassign $rect x1 y1 x2 y2
+        switch $turn {
+            flip {list [expr {$left + $x1}] [expr {$top - $y2}] [expr {$left + $x2}] [expr {$top - $y1}]}
+            mirror {list [expr {$right - $x2}] [expr {$bottom + $y1}] [expr {$right - $x1}] [expr {$bottom + $y2}]}
+            default {list [expr {$left + $x1}] [expr {$bottom + $y1}] [expr {$left + $x2}] [expr {$bottom + $y2}]}
+        }
+    }]
+    dict set ports box $bbox
+    return $ports
 }
 
-proc top_via {via x y} {
-    set metals [dict get {via1 {metal1 metal2} via2 {metal2 metal3}} $via]
-    foreach metal $metals {
-        paint_box $metal [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    }
-    paint_box $via [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+# Centre of a port along x or y, on the 5 nm grid
+proc pin {ports name axis} {
+    lassign [dict get $ports $name] x1 y1 x2 y2
+    return [on_grid [expr {$axis eq "x" ? ($x1 + $x2) / 2.0 : ($y1 + $y2) / 2.0}]]
 }
 
-# Wires 0.4 um wide along a centre line
-proc top_across {layer y x1 x2} {
-    paint_box $layer [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {$y + 0.2}]
-}
-
-proc top_down {layer x y1 y2} {
-    paint_box $layer [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.2}]
-}
-
-proc top_net_label {name layer x y} {
-    paint_box $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+proc net_label {name layer x y} {
+    wire $layer 0.4 $x $y $x $y 0.2
     label $name c $layer
 }
 
-proc draw_ldo {} {
+proc draw_ldo {leaves} {
     set channel 6.0
     set rail 3.0
     set strip 5.0
-    set divider_width 57.88
+    set pad 0.25
 
     units microns
     cellname create ldo
@@ -1321,67 +1259,49 @@ proc draw_ldo {} {
     # The amplifier sits on the ground rail with the bias cell and the driver
     # upside down on top of it, so the three VIN rails meet in one. The pass
     # cell stands on the ground rail at the right and the divider above it.
-    lassign [top_place ldo_ea xea $channel 0] - - ea_right ea_top
-    lassign [top_place ldo_bias xbias $channel [expr {$ea_top + 0.5}] flip] - bias_y bias_right bias_top
+    set ea [leaf $leaves ldo_ea xea $channel 0]
+    lassign [dict get $ea box] - - ea_right ea_top
+    set bias [leaf $leaves ldo_bias xbias $channel [expr {$ea_top + 0.5}] flip]
+    lassign [dict get $bias box] - bias_y bias_right bias_top
     set drv_x [expr {$bias_right + 3.2}]
-    lassign [top_place ldo_drv xdrv $drv_x $ea_top flip] - - drv_right drv_top
+    set drv [leaf $leaves ldo_drv xdrv $drv_x $ea_top flip]
+    lassign [dict get $drv box] - - drv_right drv_top
     set pass_x [expr {$drv_right + 5.4}]
-    lassign [top_place ldo_pass xpass $pass_x 0] - - pass_right pass_top
-    set fb_x [expr {$pass_right - $divider_width}]
-    lassign [top_place ldo_fb xfb $fb_x [expr {$pass_top + 1.0}] mirror] - fb_y - fb_top
+    set pass [leaf $leaves ldo_pass xpass $pass_x 0]
+    lassign [dict get $pass box] - - pass_right pass_top
+    set fb_x [expr {$pass_right - [lindex [dict get $leaves ldo_fb VSS] 2]}]
+    set fb [leaf $leaves ldo_fb xfb $fb_x [expr {$pass_top + 1.0}] mirror]
+    lassign [dict get $fb box] - fb_y - fb_top
     set right [expr {$pass_right + $strip}]
 
-    # Pin centres in each leaf's own frame, turned into ours
-    foreach {name y} {VREF 11.57 VREFI 12.37 IBIAS 18.77 NB 19.57 NC 20.37 EN 21.17 ENB 21.97} {
-        set bias_pin($name) [expr {$bias_top - $y}]
-    }
-    foreach {name y} {NC 41.53 VREFI 21.39 FB 20.39 NB 3.887 VOUT 45.55 EAO 47.17} {
-        set ea_pin($name) $y
-    }
-    foreach {name y} {EAO 3.9 ENB 8.24 EN 9.24} {
-        set drv_pin($name) [expr {$drv_top - $y}]
-    }
-    # PG leaves the driver 5.315 um below its VIN edge, wherever Rpg's length puts that edge
-    set drv_pin(PG) [expr {$ea_top + 5.315}]
-    set fb_pad [expr {$pass_right - 22.325}]
-    set vsns_pad [expr {$pass_right - 4.37}]
-    set drv_vss [expr {$drv_top - 3.0}]
-    set bias_vss [expr {$bias_top - 2.0}]
-
     # Tracks
-    set column(VSS) 0.25
-    set column(NB) 1.2
-    set column(FB) 2.0
-    set column(VREFI) 2.8
-    set column(NC) 3.6
-    set column(ENB) 4.4
-    set column(EN) 5.2
-    set drop(EN) [expr {$bias_right + 0.6}]
-    set drop(ENB) [expr {$bias_right + 1.4}]
-    set drop(EAO) [expr {$bias_right + 2.2}]
-    set lane(PG) [expr {$drv_right + 0.8}]
-    set lane(EAO) [expr {$drv_right + 1.6}]
-    set lane(EN) [expr {$drv_right + 2.4}]
-    set lane(VSS) [expr {$drv_right + 3.9}]
+    foreach {name x} {VSS 0.25 NB 1.2 FB 2.0 VREFI 2.8 NC 3.6 ENB 4.4 EN 5.2} {
+        set column($name) $x
+    }
+    foreach {name offset} {EN 0.6 ENB 1.4 EAO 2.2} {
+        set drop($name) [expr {$bias_right + $offset}]
+    }
+    foreach {name offset} {PG 0.8 EAO 1.6 EN 2.4 VSS 3.9} {
+        set lane($name) [expr {$drv_right + $offset}]
+    }
+    foreach {name offset} {EAO 0.6 FB 1.4 EN 2.1} {
+        set top($name) [expr {$fb_top + $offset}]
+    }
     set top(ENB) [expr {$bias_top + 1.9}]
-    set top(EAO) [expr {$fb_top + 0.6}]
-    set top(FB) [expr {$fb_top + 1.4}]
-    set top(EN) [expr {$fb_top + 2.1}]
-    set vin_y1 [expr {$pass_top - 6.0}]
-    set pass_en 35.2
-    set pass_pg 7.2
 
     # Ground
     # The bias cell, the driver and the divider have their ground rails well
     # above the floor. The bias cell reaches it through a metal2 riser at the
     # left edge, the other two through one beside the pass cell.
     paint_box metal1 0 0 $channel $rail
-    paint_box metal1 $ea_right 0 $pass_x $rail
-    paint_box metal2 $ea_right 0 $pass_x $rail
-    paint_box via1 [expr {$ea_right + 0.3}] 0.3 [expr {$pass_x - 0.3}] [expr {$rail - 0.3}]
-    paint_box metal1 $pass_right 0 $right $rail
-    paint_box metal2 $pass_right 0 $right $rail
-    paint_box via1 [expr {$pass_right + 0.3}] 0.3 [expr {$right - 1.0}] [expr {$rail - 0.3}]
+    foreach {x1 x2 x3} [list $ea_right $pass_x [expr {$pass_x - 0.3}] $pass_right $right [expr {$right - 1.0}]] {
+        paint_box metal1 $x1 0 $x2 $rail
+        paint_box metal2 $x1 0 $x2 $rail
+        paint_box via1 [expr {$x1 + 0.3}] 0.3 $x3 [expr {$rail - 0.3}]
+    }
+    set bias_vss [lindex [dict get $bias VSS] 1]
+    set drv_vss [lindex [dict get $drv VSS] 1]
+    set fb_vss [lindex [dict get $fb VSS] 3]
     paint_box metal2 0 0 0.5 $bias_top
     paint_box via1 0.05 0.3 0.45 [expr {$rail - 0.3}]
     paint_box metal1 0 $bias_vss [expr {$channel + 0.5}] $bias_top
@@ -1389,8 +1309,8 @@ proc draw_ldo {} {
     paint_box metal2 [expr {$lane(VSS) - 0.75}] 0 [expr {$lane(VSS) + 0.75}] $drv_top
     paint_box metal1 [expr {$drv_right - 0.6}] $drv_vss [expr {$lane(VSS) + 0.75}] $drv_top
     paint_box via1 [expr {$lane(VSS) - 0.6}] [expr {$drv_vss + 0.3}] [expr {$lane(VSS) + 0.6}] [expr {$drv_top - 0.3}]
-    paint_box metal1 [expr {$lane(VSS) - 0.75}] $fb_y [expr {$fb_x + 0.6}] [expr {$fb_y + 2.0}]
-    paint_box via1 [expr {$lane(VSS) - 0.6}] [expr {$fb_y + 0.3}] [expr {$lane(VSS) + 0.6}] [expr {$fb_y + 1.7}]
+    paint_box metal1 [expr {$lane(VSS) - 0.75}] $fb_y [expr {$fb_x + 0.6}] $fb_vss
+    paint_box via1 [expr {$lane(VSS) - 0.6}] [expr {$fb_y + 0.3}] [expr {$lane(VSS) + 0.6}] [expr {$fb_vss - 0.3}]
 
     # Supply from the amplifier rail to the bias cell and the pass cell
     # The two rails are kept apart and joined at the ends only, because as
@@ -1400,108 +1320,118 @@ proc draw_ldo {} {
     }
     set vin_x1 [expr {$ea_right + 1.2}]
     set vin_x2 [expr {$ea_right + 9.0}]
+    set vin_y1 [lindex [dict get $pass VIN] 1]
     paint_box metal1 [expr {$ea_right - 0.5}] [expr {$ea_top - $rail}] $vin_x2 $ea_top
     paint_box metal1 $vin_x1 $vin_y1 $vin_x2 $ea_top
     paint_box metal1 $vin_x1 $vin_y1 [expr {$pass_x + 1.0}] $pass_top
 
-    # VOUT exit beside the pass cell
+    # VOUT exit and VIN entry beside the pass cell
     # The C1 bottom plate on metal3 carries VOUT over the whole pass cell, so
     # the exit takes it on metal3 as well as from the 5 um metal2 rail.
-    set vout_bottom 3.5
-    set vout_top 27.0
-    set vin_bottom 28.4
+    set vout_bottom [lindex [dict get $pass VOUT] 1]
+    set vin_bottom [lindex [dict get $pass VIN_plate] 1]
+    set vout_top [expr {$vin_bottom - 1.4}]
     set inner [expr {$pass_right + 0.3}]
     set outer [expr {$right - 1.0}]
     paint_box metal3 [expr {$pass_right - 1.0}] $vout_bottom $right $vout_top
-    paint_box metal2 $pass_right $vout_bottom $right $vout_top
-    paint_box metal1 $pass_right $vout_bottom $right $vout_top
     paint_box via2 $inner [expr {$vout_bottom + 0.3}] $outer [expr {$vout_top - 0.3}]
-    paint_box via1 $inner [expr {$vout_bottom + 0.3}] $outer [expr {$vout_top - 0.3}]
+    foreach {y1 y2} [list $vout_bottom $vout_top $vin_bottom $pass_top] {
+        paint_box metal1 $pass_right $y1 $right $y2
+        paint_box metal2 $pass_right $y1 $right $y2
+        paint_box via1 $inner [expr {$y1 + 0.3}] $outer [expr {$y2 - 0.3}]
+    }
 
-    # VIN entry beside the pass cell
-    paint_box metal1 $pass_right $vin_bottom $right $pass_top
-    paint_box metal2 $pass_right $vin_bottom $right $pass_top
-    paint_box via1 $inner [expr {$vin_bottom + 0.3}] $outer [expr {$pass_top - 0.3}]
-
-    # VOUT to the bottom of Cc
-    set y $ea_pin(VOUT)
-    paint_box metal2 [expr {$ea_right - 0.5}] [expr {$y - 0.3}] [expr {$ea_right + 0.5}] [expr {$y + 0.3}]
-    top_via via2 [expr {$ea_right + 0.3}] $y
+    # VOUT to the bottom of Cc, and EAO from the amplifier to the driver
+    foreach {name cut} {VOUT via2 EAO via1} {
+        set y [pin $ea $name y]
+        paint_box metal2 [expr {$ea_right - 0.5}] [expr {$y - 0.3}] [expr {$ea_right + 0.5}] [expr {$y + 0.3}]
+        via $cut [expr {$ea_right + 0.3}] $y $pad 0.2
+    }
+    set y [pin $ea VOUT y]
     paint_box metal3 [expr {$ea_right + 0.05}] [expr {$y - 0.5}] [expr {$pass_x + 1.5}] [expr {$y + 0.5}]
-
-    # EAO from the amplifier to the driver
-    set y $ea_pin(EAO)
-    paint_box metal2 [expr {$ea_right - 0.5}] [expr {$y - 0.3}] [expr {$ea_right + 0.5}] [expr {$y + 0.3}]
-    top_via via1 [expr {$ea_right + 0.3}] $y
-    top_across metal1 $y [expr {$ea_right + 0.3}] $lane(EAO)
-    top_via via1 $lane(EAO) $y
-    top_down metal2 $lane(EAO) $y $top(EAO)
-    top_across metal2 $top(EAO) $lane(EAO) $drop(EAO)
-    top_down metal2 $drop(EAO) $top(EAO) $drv_pin(EAO)
-    top_across metal2 $drv_pin(EAO) $drop(EAO) [expr {$drv_x + 0.4}]
-    top_net_label EAO metal2 $lane(EAO) [expr {$y + 10.0}]
+    set y [pin $ea EAO y]
+    set drv_eao [pin $drv EAO y]
+    wire metal1 0.4 [expr {$ea_right + 0.3}] $y $lane(EAO) $y 0.2
+    via via1 $lane(EAO) $y $pad 0.2
+    wire metal2 0.4 $lane(EAO) $y $lane(EAO) $top(EAO) 0.2
+    wire metal2 0.4 $lane(EAO) $top(EAO) $drop(EAO) $top(EAO) 0.2
+    wire metal2 0.4 $drop(EAO) $top(EAO) $drop(EAO) $drv_eao 0.2
+    wire metal2 0.4 $drop(EAO) $drv_eao [pin $drv EAO x] $drv_eao 0.2
+    net_label EAO metal2 $lane(EAO) [expr {$y + 10.0}]
 
     # PG from the driver to the pass cell
-    set y $drv_pin(PG)
-    top_across metal2 $y [expr {$drv_right - 0.5}] $lane(PG)
-    top_down metal2 $lane(PG) $y $pass_pg
-    top_via via1 $lane(PG) $pass_pg
-    top_across metal1 $pass_pg $lane(PG) [expr {$pass_x + 0.8}]
-    top_net_label PG metal2 $lane(PG) [expr {$pass_pg + 10.0}]
+    set y [pin $drv PG y]
+    set pass_pg [pin $pass PG y]
+    wire metal2 0.4 [pin $drv PG x] $y $lane(PG) $y 0.2
+    wire metal2 0.4 $lane(PG) $y $lane(PG) $pass_pg 0.2
+    via via1 $lane(PG) $pass_pg $pad 0.2
+    wire metal1 0.4 $lane(PG) $pass_pg [pin $pass PG x] $pass_pg 0.2
+    net_label PG metal2 $lane(PG) [expr {$pass_pg + 10.0}]
 
     # Bias outputs down the left channel to the amplifier
     foreach name {VREFI NB NC} {
         set x $column($name)
-        top_across metal1 $bias_pin($name) $x [expr {$channel + 0.5}]
-        top_via via1 $x $bias_pin($name)
-        top_down metal2 $x $bias_pin($name) $ea_pin($name)
-        top_net_label $name metal2 $x [expr {$ea_pin($name) + 5.0}]
+        set y1 [pin $bias $name y]
+        set y2 [pin $ea $name y]
+        wire metal1 0.4 $x $y1 [pin $bias $name x] $y1 0.2
+        via via1 $x $y1 $pad 0.2
+        wire metal2 0.4 $x $y1 $x $y2 0.2
+        if {$name eq "NC"} {
+            via via1 $x $y2 $pad 0.2
+            wire metal1 0.4 $x $y2 [pin $ea $name x] $y2 0.2
+        } else {
+            wire metal2 0.4 $x $y2 [pin $ea $name x] $y2 0.2
+        }
+        net_label $name metal2 $x [expr {$y2 + 5.0}]
     }
-    foreach name {VREFI NB} {
-        top_across metal2 $ea_pin($name) $column($name) [expr {$channel + 0.4}]
-    }
-    top_via via1 $column(NC) $ea_pin(NC)
-    top_across metal1 $ea_pin(NC) $column(NC) [expr {$channel + 0.5}]
 
     # ENB over the bias cell to the driver
     set x $column(ENB)
-    top_across metal1 $bias_pin(ENB) $x [expr {$channel + 0.5}]
-    top_via via1 $x $bias_pin(ENB)
-    top_down metal2 $x $bias_pin(ENB) $top(ENB)
-    top_via via1 $x $top(ENB)
-    top_across metal1 $top(ENB) $x $drop(ENB)
-    top_via via1 $drop(ENB) $top(ENB)
-    top_down metal2 $drop(ENB) $top(ENB) $drv_pin(ENB)
-    top_across metal2 $drv_pin(ENB) $drop(ENB) [expr {$drv_x + 0.5}]
-    top_net_label ENB metal2 $column(ENB) [expr {$bias_pin(ENB) + 5.0}]
+    set y [pin $bias ENB y]
+    set drv_enb [pin $drv ENB y]
+    wire metal1 0.4 $x $y [pin $bias ENB x] $y 0.2
+    via via1 $x $y $pad 0.2
+    wire metal2 0.4 $x $y $x $top(ENB) 0.2
+    via via1 $x $top(ENB) $pad 0.2
+    wire metal1 0.4 $x $top(ENB) $drop(ENB) $top(ENB) 0.2
+    via via1 $drop(ENB) $top(ENB) $pad 0.2
+    wire metal2 0.4 $drop(ENB) $top(ENB) $drop(ENB) $drv_enb 0.2
+    wire metal2 0.4 $drop(ENB) $drv_enb [pin $drv ENB x] $drv_enb 0.2
+    net_label ENB metal2 $x [expr {$y + 5.0}]
 
     # EN along the top edge to the driver and the pass cell
     set x $column(EN)
-    top_via via1 $x $bias_pin(EN)
-    top_down metal2 $x $bias_pin(EN) $top(EN)
-    top_across metal2 $top(EN) $x $lane(EN)
-    top_down metal2 $drop(EN) $top(EN) $drv_pin(EN)
-    top_across metal2 $drv_pin(EN) $drop(EN) [expr {$drv_x + 0.5}]
-    top_down metal2 $lane(EN) $top(EN) $pass_en
-    top_via via1 $lane(EN) $pass_en
-    top_across metal1 $pass_en $lane(EN) [expr {$pass_x + 1.0}]
+    set y [pin $bias EN y]
+    set drv_en [pin $drv EN y]
+    set pass_en [pin $pass EN y]
+    via via1 $x $y $pad 0.2
+    wire metal2 0.4 $x $y $x $top(EN) 0.2
+    wire metal2 0.4 $x $top(EN) $lane(EN) $top(EN) 0.2
+    wire metal2 0.4 $drop(EN) $top(EN) $drop(EN) $drv_en 0.2
+    wire metal2 0.4 $drop(EN) $drv_en [pin $drv EN x] $drv_en 0.2
+    wire metal2 0.4 $lane(EN) $top(EN) $lane(EN) $pass_en 0.2
+    via via1 $lane(EN) $pass_en $pad 0.2
+    wire metal1 0.4 $lane(EN) $pass_en [pin $pass EN x] $pass_en 0.2
 
     # FB from the divider along the top edge and down the left channel
-    paint_box metal2 [expr {$fb_pad - 0.4}] [expr {$fb_top - 0.4}] [expr {$fb_pad + 0.4}] [expr {$top(FB) + 0.25}]
-    top_via via1 $fb_pad $top(FB)
-    top_across metal1 $top(FB) $fb_pad $column(FB)
-    top_via via1 $column(FB) $top(FB)
-    top_down metal2 $column(FB) $top(FB) $ea_pin(FB)
-    top_across metal2 $ea_pin(FB) $column(FB) [expr {$channel + 0.4}]
-    top_net_label FB metal2 $column(FB) [expr {$ea_pin(FB) + 5.0}]
+    set x [pin $fb FB x]
+    set y [pin $ea FB y]
+    paint_box metal2 [expr {$x - 0.4}] [expr {$fb_top - 0.4}] [expr {$x + 0.4}] [expr {$top(FB) + 0.25}]
+    via via1 $x $top(FB) $pad 0.2
+    wire metal1 0.4 $x $top(FB) $column(FB) $top(FB) 0.2
+    via via1 $column(FB) $top(FB) $pad 0.2
+    wire metal2 0.4 $column(FB) $top(FB) $column(FB) $y 0.2
+    wire metal2 0.4 $column(FB) $y [pin $ea FB x] $y 0.2
+    net_label FB metal2 $column(FB) [expr {$y + 5.0}]
 
     # VSNS from the divider to the right edge
+    set x [pin $fb VSNS x]
     set vsns_y [expr {$fb_top + 0.6}]
-    paint_box metal2 [expr {$vsns_pad - 1.2}] [expr {$fb_top - 0.4}] [expr {$vsns_pad + 1.2}] [expr {$vsns_y + 0.4}]
-    paint_box metal2 $vsns_pad [expr {$vsns_y - 0.4}] $right [expr {$vsns_y + 0.4}]
+    paint_box metal2 [expr {$x - 1.2}] [expr {$fb_top - 0.4}] [expr {$x + 1.2}] [expr {$vsns_y + 0.4}]
+    paint_box metal2 $x [expr {$vsns_y - 0.4}] $right [expr {$vsns_y + 0.4}]
 
     # NW exists only inside the pass cell
-    top_net_label NW metal2 [expr {$pass_x + 1.4}] 41.0
+    net_label NW metal2 [pin $pass NW x] [pin $pass NW y]
 
     # Ports
     set edge [expr {$right - 0.7}]
@@ -1510,7 +1440,7 @@ proc draw_ldo {} {
     port_label VOUT metal2 $edge $vout_bottom $right $vout_top 3
     port_label VSNS metal2 $edge [expr {$vsns_y - 0.4}] $right [expr {$vsns_y + 0.4}] 4
     foreach {name index} {VREF 5 IBIAS 6 EN 7} {
-        set y $bias_pin($name)
+        set y [pin $bias $name y]
         port_label $name metal1 0 [expr {$y - 0.2}] [expr {$channel + 0.5}] [expr {$y + 0.2}] $index
     }
 
@@ -1519,10 +1449,7 @@ proc draw_ldo {} {
     file mkdir build/layout/extract
     extract path build/layout/extract
     extract all
-
-    select top cell
-    file mkdir build/layout
-    gds write build/layout/ldo.gds
+    write_cell ldo
 
     # LEF view
     foreach {name class use} {
@@ -1538,10 +1465,6 @@ proc draw_ldo {} {
     lef write build/lef/ldo.lef -pinonly
 }
 
-draw_ldo_bias
-draw_ldo_ea
-draw_ldo_drv
-draw_ldo_pass
-draw_ldo_fb
-draw_ldo
+draw_ldo [dict create ldo_bias [draw_ldo_bias] ldo_ea [draw_ldo_ea] ldo_drv [draw_ldo_drv] \
+    ldo_pass [draw_ldo_pass] ldo_fb [draw_ldo_fb]]
 quit -noprompt
