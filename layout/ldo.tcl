@@ -8,10 +8,8 @@ proc paint_box {layers x1 y1 x2 y2} {
     paint $layers
 }
 
-# Round to Magic's 5 nm grid, so that a via keeps its full size.
-proc on_grid {value} {
-    return [expr {round($value / 0.005) * 0.005}]
-}
+# Round to Magic's 5 nm grid, so that a via keeps its full size
+proc on_grid {value} {return [expr {round($value / 0.005) * 0.005}]}
 
 # Via stack centred on x y, with pads and cuts of the given half widths
 proc via {cuts x y {pad {}} {cut {}}} {
@@ -49,39 +47,27 @@ proc begin_cell {name} {
 }
 
 # GDS and LEF view of the top cell
-# With -pinonly the pins are the labelled port boxes alone, and the rest of
-# each net goes into OBS, so a router lands only on the edge strips.
+# With -pinonly the pins are the labelled port boxes alone, and the rest of each net goes into OBS, so a
+# router lands only on the edge strips.
 proc write_out {name pins} {
     select top cell
     file mkdir build/layout build/lef
     gds write build/layout/$name.gds
-    foreach {pin class use} $pins {
-        port $pin class $class
-        port $pin use $use
-    }
+    foreach {pin class use} $pins {port $pin class $class; port $pin use $use}
     lef write build/lef/$name.lef -pinonly
 }
 
-# Kit device or leaf cell with its lower-left corner (or, for turn centre, its centre) at x y, turned by
-# Magic's rotate, clockwise, upsidedown or sideways if asked. Returns the bounding box.
+# Kit device or leaf cell with its lower-left corner (for turn centre, its centre) at x y, turned by Magic's
+# rotate, clockwise, upsidedown or sideways if asked. Returns the bounding box.
 proc place {cell name x y {params {}} {turn {}}} {
     box values 0 0 0 0
-    if {[string match sky130_* $cell]} {
-        magic::gencell sky130::$cell $name {*}$params
-    } else {
-        getcell $cell
-        identify $name
-    }
+    if {[string match sky130_* $cell]} {magic::gencell sky130::$cell $name {*}$params} else {getcell $cell; identify $name}
     units microns
     select cell $name
-    switch $turn {
-        rotate - clockwise {$turn 90}
-        upsidedown - sideways {$turn}
-        centre {
-            lassign [box values] x1 y1 x2 y2
-            set x [expr {$x - ($x2 - $x1) / 2.0}]
-            set y [expr {$y - ($y2 - $y1) / 2.0}]
-        }
+    if {$turn in {rotate clockwise}} {$turn 90} elseif {$turn in {upsidedown sideways}} {$turn}
+    if {$turn eq "centre"} {
+        lassign [box values] x1 y1 x2 y2
+        lassign [list [expr {$x - ($x2 - $x1) / 2.0}] [expr {$y - ($y2 - $y1) / 2.0}]] x y
     }
     move to [format %.3fum $x] [format %.3fum $y]
     select cell $name
@@ -91,19 +77,14 @@ proc place {cell name x y {params {}} {turn {}}} {
 }
 
 # MOS from the kit's generator, returned as its parameters and geometry
-# Fingers sit l + 0.29 apart, and those shorter than 0.19 um at the pitch of
-# 0.19 um ones. Turned clockwise, the fingers run across the cell. The guard
-# ring's centre line is 0.265 inside the box, and on the side without gate
-# contacts the diffusion ends 0.475 from the ring. Gate pads are 0.16 (nfet)
-# or 0.205 (pfet) off the diffusion.
+# Fingers sit l + 0.29 apart, but never closer than 0.48 um, and run across the cell when turned clockwise.
+# The guard ring's centre line is 0.265 inside the box, and on the side without gate contacts the diffusion
+# ends 0.475 from the ring. Gate pads are 0.16 (nfet) or 0.205 (pfet) off the diffusion.
 proc mos {type name x y params {turn {}}} {
     set dev [dict merge {nf 1 topc 1 botc 1} $params]
     lassign [place $type $name $x $y $params $turn] x1 y1 x2 y2
     dict with dev {}
-    set cx [expr {($x1 + $x2) / 2.0}]
-    set cy [expr {($y1 + $y2) / 2.0}]
-    set ring_bottom [expr {$y1 + 0.265}]
-    set ring_top [expr {$y2 - 0.265}]
+    lassign [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] [expr {$y1 + 0.265}] [expr {$y2 - 0.265}]] cx cy ring_bottom ring_top
     set bottom [expr {$topc && $botc ? $cy - $w / 2.0 : ($botc ? $ring_top - 0.475 - $w : $ring_bottom + 0.475)}]
     set top [expr {$bottom + $w}]
     set centre [expr {$turn eq "clockwise" ? $cy : $cx}]
@@ -113,22 +94,14 @@ proc mos {type name x y params {turn {}}} {
     return $dev
 }
 
-# Centre of source or drain strip k
-proc strip {dev k} {
-    return [expr {[dict get $dev centre] + ($k - [dict get $dev nf] / 2.0) * [dict get $dev pitch]}]
-}
-
-# Gate pad of finger j on the side with gate contacts, from 0.165 past one strip to 0.165 short of the next
+# Centre of source or drain strip k, width of a guarded device before it is drawn, and gate pad of finger j
+# (x1 x2 y1 y2) on the side with gate contacts, from 0.165 past one strip to 0.165 short of the next
+proc strip {dev k} {return [expr {[dict get $dev centre] + ($k - [dict get $dev nf] / 2.0) * [dict get $dev pitch]}]}
+proc mos_width {l nf} {return [expr {$nf * (max($l, 0.19) + 0.29) + 0.29 + 1.38}]}
 proc gate_pad {dev j} {
     dict with dev {}
     set y1 [expr {$botc ? $bottom - $pad - 0.23 : $top + $pad}]
-    set y2 [expr {$botc ? $bottom - $pad : $top + $pad + 0.23}]
-    return [list [expr {[strip $dev $j] + 0.165}] [expr {[strip $dev [expr {$j + 1}]] - 0.165}] $y1 $y2]
-}
-
-# Width of a guarded device, for placing a row before it is drawn
-proc mos_width {l nf} {
-    return [expr {$nf * (max($l, 0.19) + 0.29) + 0.29 + 1.38}]
+    return [list [expr {[strip $dev $j] + 0.165}] [expr {[strip $dev [expr {$j + 1}]] - 0.165}] $y1 [expr {$y1 + 0.23}]]
 }
 
 # Shorted dummy finger: both strips and the gate tied to the guard ring in li
@@ -139,19 +112,15 @@ proc tie_dummy {dev j} {
     if {$j == $nf - 1} {paint_box locali [strip $dev $nf] [expr {$ym - 0.4}] [expr {$x2 - 0.265}] [expr {$ym + 0.4}]}
     lassign [gate_pad $dev $j] xa xb ya yb
     set xm [expr {($xa + $xb) / 2.0}]
-    lassign [expr {$botc ? [list $ring_bottom [expr {$ya + 0.1}]] : [list [expr {$yb - 0.1}] $ring_top]}] ya yb
-    paint_box locali [expr {$xm - 0.3}] $ya [expr {$xm + 0.3}] $yb
+    paint_box locali [expr {$xm - 0.3}] [expr {$botc ? $ring_bottom : $yb - 0.1}] [expr {$xm + 0.3}] [expr {$botc ? $ya + 0.1 : $ring_top}]
 }
 
-# Resistor array of the kit's res_high_po
-# Units sit their width plus 0.48 um apart, or step apart as separate cells
-# if step is given. The kit draws every unit 0.08 um short at each end, so
-# head is the distance from the array's centre line to the inner end of a
-# unit's contact head. Turned, the units run across the cell.
+# Resistor array of the kit's res_high_po, or separate units step apart
+# Units sit their width plus 0.48 um apart, and run across the cell when turned. The kit draws every unit
+# 0.08 um short at each end, so head is the distance from the centre line to the inner end of a contact head.
 proc resistor {type name x y params {turn {}}} {
     set res [dict merge {nx 1} $params]
     dict with res {}
-    set units {}
     if {[info exists step]} {
         for {set i 0} {$i < $nx} {incr i} {
             lassign [place $type ${name}_$i [expr {$x + $i * $step}] $y [dict remove $params nx step]] x1 y1 x2 y2
@@ -164,16 +133,13 @@ proc resistor {type name x y params {turn {}}} {
         set along [expr {$turn eq "" ? ($x1 + $x2) / 2.0 : ($y1 + $y2) / 2.0}]
         for {set i 0} {$i < $nx} {incr i} {lappend units [expr {$along + ($i - ($nx - 1) / 2.0) * $pitch}]}
     }
-    set ring_bottom [expr {$y1 + 0.265}]
-    set ring_top [expr {$y2 - 0.265}]
+    lassign [list [expr {$y1 + 0.265}] [expr {$y2 - 0.265}]] ring_bottom ring_top
     return [dict merge $res [dict create x1 $x1 y1 $y1 x2 $x2 y2 $y2 units $units turned [expr {$turn ne ""}] \
         across [expr {$turn eq "" ? ($y1 + $y2) / 2.0 : ($x1 + $x2) / 2.0}] head [expr {$l / 2.0 - 0.08}] \
-        low [list [expr {$ring_bottom + 0.595}] [expr {$ring_bottom + 2.7}]] \
-        high [list [expr {$ring_top - 2.7}] [expr {$ring_top - 0.595}]]]]
+        low [list [expr {$ring_bottom + 0.595}] [expr {$ring_bottom + 2.7}]] high [list [expr {$ring_top - 2.7}] [expr {$ring_top - 0.595}]]]]
 }
 
-# Band from lo to hi beyond the heads at end side (1 upper or right, -1
-# lower or left), between positions a and b along the array, as x1 y1 x2 y2
+# Band from lo to hi beyond the heads at end side (1 upper or right, -1 lower or left), from a to b along the array
 proc head_band {res side lo hi a b} {
     dict with res {}
     lassign [lsort -real [list [expr {$across + $side * ($head + $lo)}] [expr {$across + $side * ($head + $hi)}]]] c1 c2
@@ -205,30 +171,25 @@ proc tie_end_units {res} {
 
 # Bias, cascode bias and reference soft start ldo_bias
 
-# Source or drain strip of a one-finger device (side -1 left, 1 right),
-# brought out sideways to a via. Returns the via's x.
+# Source or drain strip of a one-finger device (side -1 left, 1 right) brought out sideways to a via at the returned x
 proc terminal {dev side} {
     set x [expr {[strip $dev [expr {$side > 0}]] + $side * 0.5}]
-    set y [dict get $dev cy]
-    paint_box metal1 [expr {$x - $side * 0.615}] [expr {$y - 0.2}] $x [expr {$y + 0.2}]
-    via via1 $x $y 0.2
+    paint_box metal1 [expr {$x - $side * 0.615}] [expr {[dict get $dev cy] - 0.2}] $x [expr {[dict get $dev cy] + 0.2}]
+    via via1 $x [dict get $dev cy] 0.2
     return $x
 }
 
 proc draw_ldo_bias {} {
     # MP2 and MP2C are drawn as separate nf=1 devices so that MP1 can sit among them.
-    set size {
+    set plan {
         tail_l 4 tail_w 2 switch_l 0.5 switch_w 1 inverter_w 0.5 clamp_w 4 replica_l 1 replica_w 2.5 input_l 2 input_w 2.5
         mirror_l 8 mirror_w 1 mirror_fingers 3 cascode_l 3 shift_l 83 shift_units 3 soft_l 100 soft_units 4 cap_side 25 cap_units 4
+        rail 2.0 drop {via1 0.2}
     }
-    dict with size {}
-    set rail 2.0
-    set drop {via1 0.2}
+    dict with plan {}
     begin_cell ldo_bias
 
-    # Soft-start and level-shift resistors
-    # Both arrays lie on their side above the VSS rail, and their rings carry
-    # VSS on met1 along the long edges. Their ends come out to columns beside them.
+    # Soft-start and level-shift resistors on their side above the VSS rail, their rings carrying VSS on met1
     set soft [resistor sky130_fd_pr__res_high_po_0p35 soft 3.5 [expr {$rail - 0.3}] [list l $soft_l nx $soft_units m 1 viagl 100 viagr 100] rotate]
     set shift [resistor sky130_fd_pr__res_high_po_0p35 shift 6.0 [dict get $soft y2] [list l $shift_l nx $shift_units m 1 viagl 100 viagr 100] rotate]
     set shift_top [dict get $shift y2]
@@ -247,15 +208,14 @@ proc draw_ldo_bias {} {
         }
     }
 
-    # Tracks below and above the NMOS row
+    # Tracks below and above the NMOS row, with the resistor ends dropped onto theirs
     set vss_y [expr {$shift_top - 0.09}]
     foreach {name offset} {csr_y 0.9 vref_y 1.7 vrefi_y 2.5 base 3.7} {set $name [expr {$shift_top + $offset}]}
     set ibias_y [expr {$base + $clamp_w + 1.2}]
     foreach {name offset} {nb_y 0.8 nc_y 1.6 en_y 2.4 enb_y 3.2} {set $name [expr {$ibias_y + $offset}]}
     set cascode_y [expr {$enb_y + 1.5}]
     set mirror_y [expr {$cascode_y + 4.0}]
-    set pb_y [expr {$mirror_y - 1.55}]
-    set pm_y [expr {$mirror_y - 2.35}]
+    lassign [list [expr {$mirror_y - 1.55}] [expr {$mirror_y - 2.35}]] pb_y pm_y
     set vin_lo [expr {$mirror_y + $mirror_w / 2.0 + 0.7}]
     foreach x $columns y $ends to [list $vref_y $vrefi_y $csr_y $csr_y] {wire metal2 0.4 $x $y $x $to 0 $drop}
 
@@ -277,9 +237,8 @@ proc draw_ldo_bias {} {
             set c [mos sky130_fd_pr__pfet_01v8_lvt ${name}C $xc $cascode_y [list l $cascode_l w $mirror_w nf 1 guard 0] centre]
             terminal $c -1
             paint_box metal2 [expr {$drain - 0.2}] $cascode_y [expr {$drain + 0.2}] $mirror_y
-            set gate [expr {[dict get $c top] + 0.34}]
-            via via1 $xc $gate 0.2
-            wire metal2 0.4 $xc $gate $xc $pb_y 0 $drop
+            via via1 $xc [expr {[dict get $c top] + 0.34}] 0.2
+            wire metal2 0.4 $xc [expr {[dict get $c top] + 0.34}] $xc $pb_y 0 $drop
             lappend pb_points $x $xc
             set out [terminal $c 1]
             if {$name eq "MP1"} {
@@ -297,7 +256,7 @@ proc draw_ldo_bias {} {
     }
     wire metal1 0.4 [lindex $pm2 0] $pm_y [lindex $pm2 end] $pm_y 0.2
 
-    # Mirror-off and EN inverter PMOS
+    # Mirror-off and EN inverter PMOS at the end of the row
     set x [expr {$x - ($mirror_l + 2.5) + $mirror_l / 2.0 + 3.5}]
     set en_right [expr {$x + 4.5}]
     foreach name {MS4 MIP} to [list $pb_y $enb_y] {
@@ -311,10 +270,9 @@ proc draw_ldo_bias {} {
     }
     set pmos_right [expr {[dict get $m cx] + $switch_l / 2.0 + 0.72}]
 
-    # NMOS row, all sitting on one diffusion baseline
-    # Each device gives its source, drain, gate side and gate tracks. MN0 and
-    # MN1 sit between two dummies, drawn exactly alike. MR1's drain climbs to
-    # PB between two cascodes, so MR1 is placed from that gap.
+    # NMOS row on one diffusion baseline: source, drain, gate side and gate track of each device
+    # MN0 and MN1 sit between two dummies, drawn exactly alike. MR1's drain climbs to PB between two cascodes,
+    # so MR1 is placed from that gap.
     set rows [list MS3 8.0 $switch_l $clamp_w VSS $vrefi_y 1 $enb_y  MIN 12.0 $switch_l $inverter_w VSS $enb_y 1 $en_y \
         MS2 16.0 $switch_l $switch_w VSS $nc_y 1 $enb_y  MS1 20.0 $switch_l $switch_w VSS $nb_y 1 $enb_y \
         MNP 24.0 $switch_l $switch_w $nb_y $ibias_y 1 $en_y]
@@ -334,11 +292,7 @@ proc draw_ldo_bias {} {
         set gate_x($name) $x
         via via1 $x $gate_y 0.2
         foreach xt [list $left($name) $right($name) $x] yt [list $y $y $gate_y] to [list $source $drain $gate] {
-            if {$to eq "VSS"} {
-                lappend vss_points $xt $yt
-            } else {
-                wire metal2 0.4 $xt $yt $xt $to 0 $drop
-            }
+            if {$to eq "VSS"} {lappend vss_points $xt $yt} else {wire metal2 0.4 $xt $yt $xt $to 0 $drop}
         }
     }
 
@@ -346,14 +300,10 @@ proc draw_ldo_bias {} {
     foreach {y x1 x2} [list $vrefi_y 0.2 $right(MS3) $vref_y 0.2 $gate_x(MR1) $csr_y [lindex $columns 3] $left(MR1) \
             $csr_y $left(MR3) [lindex $columns 2] $ibias_y 0.2 $right(MN0) $nb_y 0.2 $gate_x(MN1) \
             $nc_y 0.2 [tcl::mathfunc::max {*}$nc_points $right(MS2) $right(MR3)] $en_y 0.2 $en_right \
-            $enb_y 0.2 [lindex $drains 1] $pb_y [lindex $pb_points 0] [lindex $drains 0]] {
-        wire metal1 0.4 $x1 $y $x2 $y 0.2
-    }
+            $enb_y 0.2 [lindex $drains 1] $pb_y [lindex $pb_points 0] [lindex $drains 0]] {wire metal1 0.4 $x1 $y $x2 $y 0.2}
     foreach {x y} $vss_points {wire metal2 0.4 $x $y $x $vss_y 0 $drop}
 
-    # Soft-start capacitors over the whole cell
-    # Bottom plates (met3) go to VSS, and the top plate strap (met4) comes down
-    # at the left edge onto the VREFI column.
+    # Soft-start capacitors over the whole cell, bottom plates (met3) to VSS and top plates (met4) to VREFI
     lassign [place sky130_fd_pr__cap_mim_m3_1 soft_cap 3.0 0 [list w $cap_side l $cap_side nx 1 ny $cap_units] rotate] cap_x1 - cap_x2 cap_y2
     set strap_y [expr {$cap_y2 - 0.2 - $cap_side / 2.0}]
     paint_box metal4 0.5 [expr {$strap_y - 0.4}] [expr {$cap_x1 + 0.5}] [expr {$strap_y + 0.4}]
@@ -387,36 +337,28 @@ proc draw_ldo_bias {} {
 # Error amplifier ldo_ea
 
 proc draw_ldo_ea {} {
-    # Input pair Md1/Md2 in halves, cascodes Md3/Md4, loads Md5/Md6 and boost
-    # sinks Mx1/Mx2 in four fingers each, tail Mt, degeneration Rs1/Rs2 in two
-    # segments each, and the unit arrays of Cc and C_EAO
-    set size {
+    # Input pair Md1/Md2 in halves, cascodes Md3/Md4, loads Md5/Md6 and boost sinks Mx1/Mx2 in four fingers
+    # each, tail Mt, degeneration Rs1/Rs2 in two segments each, the unit arrays of Cc and C_EAO, and rails
+    set plan {
         pair_w 10 pair_l 2  cascode_w 30 cascode_l 1  load_w 14 load_l 5.6  sink_w 60 sink_l 12
         tail_w 6 tail_l 4 tail_nf 3  degen_l 42  cc_w 30 cc_l 19.3 cc_units 2  ce_w 30 ce_l 30 ce_columns 3 ce_rows 3
+        nfet sky130_fd_pr__nfet_01v8  rail 3.0  bus 0.5
     }
-    dict with size {}
-    set nfet sky130_fd_pr__nfet_01v8
-    set rail 3.0
-    set bus 0.5
+    dict with plan {}
     begin_cell ldo_ea
 
-    # Capacitor arrays
-    # Each MIM must clear the other's bottom plate by 1.34 um (capm.11).
+    # Capacitor arrays, tail and sinks, and the heights of the rows and buses above them
+    # Each MIM must clear the other's bottom plate by 1.34 um (capm.11). Bottom guard rings sit on the VSS rail,
+    # so their met1 merges with it. A device with gate contacts on one side has a well box w + 1.79 tall.
     lassign [place sky130_fd_pr__cap_mim_m3_1 ce 0.5 2.4 [list w $ce_w l $ce_l nx $ce_columns ny $ce_rows]] ce_x1 ce_y1 ce_x2 ce_y2
     lassign [place sky130_fd_pr__cap_mim_m3_1 cc [expr {$ce_x2 + 1.2}] 2.4 [list w $cc_w l $cc_l nx 1 ny $cc_units]] cc_x1 - cc_x2 cc_y2
     set width [expr {$cc_x2 + 0.35}]
     set height [expr {$ce_y2 + 2.0}]
-
-    # Tail and sinks
-    # Bottom guard rings sit on the VSS rail, so their met1 merges with it.
     set tail [mos $nfet tail 0.7 [expr {$rail - 0.35}] \
         [list w [expr {double($tail_w) / $tail_nf}] l $tail_l nf $tail_nf topc 0 botc 1 viagb 100]]
     set sink [mos $nfet sinks [expr {[dict get $tail x2] + 0.4}] [expr {$rail - 0.35}] \
         [list w [expr {$sink_w / 4.0}] l $sink_l nf 8 topc 0 botc 1 viagb 100]]
     set x0 [dict get $sink cx]
-
-    # Row heights, with buses s1, s2, n2 and n1 between pair and cascodes
-    # A device with gate contacts on one side has a well box w + 1.79 tall.
     set fb [expr {[dict get $sink y2] + 0.7 + $bus / 2.0}]
     set vrefi [expr {[dict get $sink y2] + 0.7 + 1.0 + $bus / 2.0}]
     set pair_y [expr {[dict get $sink y2] + 0.7 + 1.0 + 0.65}]
@@ -436,7 +378,7 @@ proc draw_ldo_ea {} {
         set x [dict get $dev($name) x2]
     }
 
-    # Loads: dummy, Md5 x2, Md6 x4, Md5 x2, dummy on one diffusion
+    # Loads (dummy, Md5 x2, Md6 x4, Md5 x2, dummy on one diffusion) and the n3 and EAO buses below them
     set n3 [expr {[dict get $dev(cascode_a_right) y2] + 0.65 + $bus / 2.0}]
     set eao_y [expr {[dict get $dev(cascode_a_right) y2] + 0.65 + 1.1}]
     set eao [expr {$eao_y + $bus / 2.0}]
@@ -454,7 +396,7 @@ proc draw_ldo_ea {} {
     set join_y [expr {$ya + 0.4}]
     foreach i {1 4} {via via1 [lindex $column $i] $join_y}
 
-    # Rails and the NB gate bar of tail and sinks, with the sources of both down to VSS
+    # VSS rail, the NB gate bar of tail and sinks, and their sources down to VSS
     paint_box metal2 0 0 $width $rail
     for {set x 2.0} {$x < $width - 1.0} {set x [expr {$x + 6.0}]} {via via1 $x 1.5}
     lassign [gate_pad $sink 0] - - bar_y1 bar_y2
@@ -480,6 +422,7 @@ proc draw_ldo_ea {} {
     port_label FB metal2 0 [expr {$fb - $bus / 2.0}] 1.0 [expr {$fb + $bus / 2.0}] 4
 
     # Strips and resistor heads on met1 into the s1, s2, n1 and n2 buses
+    # Each Md1 drain lands 0.29 um from an Md3 source, too close for a via of its own.
     foreach k {0 2} {lappend risers [strip $tail $k] [dict get $tail top] $s1 0.23}
     foreach k {1 3 5 7} to [list $n1 $n2 $n2 $n1] {lappend risers [strip $sink $k] [dict get $sink top] $to 0.23}
     foreach {name k to} [list pair_a_left 0 $s1 pair_b 0 $s2 pair_b 1 $n2 pair_b 2 $s2 pair_a_right 1 $s1] {
@@ -489,34 +432,26 @@ proc draw_ldo_ea {} {
             cascode_b 4 $n2 cascode_a_right 0 $n1 cascode_a_right 2 $n1] {
         lappend risers [strip $dev($name) $k] [expr {[dict get $dev($name) bottom] + 0.1}] $to 0.23
     }
-    foreach i {1 2 3 4} to [list $s1 $s1 $s2 $s1] {
-        lappend risers [lindex $column $i] [expr {[lindex [dict get $degen low] 0] + 0.2}] $to 0.25
-    }
+    foreach i {1 2 3 4} to [list $s1 $s1 $s2 $s1] {lappend risers [lindex $column $i] [expr {[lindex [dict get $degen low] 0] + 0.2}] $to 0.25}
     foreach {x y to thickness} $risers {wire metal1 $thickness $x $y $x $to 0 via1}
-
-    # Each Md1 drain lands 0.29 um from an Md3 source, too close for a via of its own.
     foreach name {pair_a_left pair_a_right} k {1 0} cascode {cascode_a_left cascode_a_right} j {2 0} {
         set x [strip $dev($name) $k]
         wire metal1 0.23 $x [expr {[dict get $dev($name) top] - 0.1}] $x $n1
         paint_box metal1 $x [expr {$n1 - 0.16}] [strip $dev($cascode) $j] [expr {$n1 + 0.16}]
     }
 
-    # Buses on met2
+    # Buses on met2, and the NC gate bar of the cascodes
     set cc_stub [expr {($cc_x1 + $cc_x2) / 2.0 - 0.73}]
     foreach {x1 x2 y} [list [strip $tail 0] [lindex $column 2] $s1  [strip $sink 1] [expr {$cc_stub - 0.55}] $n1 \
             [strip $sink 3] [strip $sink 5] $n2  [expr {[lindex $column 4] - 0.16}] [strip $dev(pair_a_right) 1] $s1 \
             [expr {[lindex $column 3] - 0.16}] [strip $dev(pair_b) 2] $s2  0 $vrefi_end $vrefi  0 $xm $fb \
-            [lindex $column 1] [lindex $column 4] $join_y] {
-        wire metal2 $bus $x1 $y $x2 $y
-    }
-
-    # NC gate bar of the cascodes
+            [lindex $column 1] [lindex $column 4] $join_y] {wire metal2 $bus $x1 $y $x2 $y}
     lassign [gate_pad $dev(cascode_a_left) 0] x1 x2 y1 y2
     paint_box metal1 0 $y1 [lindex [gate_pad $dev(cascode_a_right) 1] 1] $y2
     paint_box metal1 0 $y1 [expr {[dict get $dev(cascode_a_left) x1] + 0.265 - 0.6}] [expr {$y1 + $bus}]
     port_label NC metal1 0 $y1 1.0 [expr {$y1 + $bus}] 6
 
-    # Cascode drains up and load drains down to n3 and EAO
+    # Cascode drains up and load drains down to n3 and EAO, and load sources up to VIN
     # The n3 drains also drop a via onto a tab under the load gate bar (diode).
     foreach {name k to} [list cascode_a_left 1 $n3 cascode_b 1 $eao cascode_b 3 $eao cascode_a_right 1 $n3] {
         lappend drains [strip $dev($name) $k] [expr {[dict get $dev($name) top] - 0.3}] $to
@@ -533,15 +468,13 @@ proc draw_ldo_ea {} {
         via via1 $x [expr {$y1 - 0.2}]
     }
     wire metal1 $bus [strip $load 2] $n3 [strip $load 8] $n3
-
-    # Load sources up to VIN
     foreach k {0 1 3 5 7 9 10} {
         set x [strip $load $k]
         wire metal1 0.23 $x [expr {[dict get $load top] - 0.1}] $x [dict get $load ring_top]
         if {$k in {1 5 9}} {wire metal1 3.0 $x [expr {[dict get $load ring_top] - 0.1}] $x [expr {$height - 1.0}]}
     }
 
-    # EAO out to the right edge and up to the C_EAO top plates
+    # EAO out to the right edge and up to the C_EAO top plates, which are joined above the array and the bottom plates below it
     set eao_x [expr {$ce_x2 + 2.2}]
     set eao_port [expr {$eao + 3.0}]
     wire metal1 $bus [strip $load 4] $eao [expr {$eao_x + 0.16}] $eao
@@ -553,8 +486,6 @@ proc draw_ldo_ea {} {
     via via3 [expr {$eao_x + 1.3}] [expr {$eao_port + 1.0}]
     wire metal4 1.2 [expr {$eao_x + 1.3}] [expr {$eao_port + 0.6}] [expr {$eao_x + 1.3}] [expr {$ce_y2 + 1.8}]
     port_label EAO metal2 [expr {$width - 1.0}] [expr {$eao_port - 0.3}] $width [expr {$eao_port + 0.3}] 8
-
-    # C_EAO top plates joined above the array, bottom plates below
     for {set i 0} {$i < $ce_columns} {incr i} {
         set stub [expr {($ce_x1 + $ce_x2) / 2.0 + ($i - ($ce_columns - 1) / 2.0) * ($ce_w + 3.06) - 0.73}]
         wire metal4 0.52 $stub [expr {$ce_y2 - 0.5}] $stub [expr {$ce_y2 + 1.8}]
@@ -590,14 +521,13 @@ proc draw_ldo_ea {} {
 # Pass-gate driver ldo_drv
 
 proc draw_ldo_drv {} {
-    # Mb1, Mb2, Mhp and Mhe, and Rpg in an even number of segments so that both its ends are at the top
-    set size {driver_w 3 driver_l 1.5  diode_w 2 diode_l 0.5  pg_hold_w 1 pg_hold_l 0.5  eao_hold_w 1 eao_hold_l 0.5  rpg_l 220 rpg_segments 10}
-    dict with size {}
-    set rail 3.0
-    set bus 0.5
+    # Mb1, Mb2, Mhp and Mhe, Rpg in an even number of segments so that both its ends are at the top, and rails
+    set plan {driver_w 3 driver_l 1.5  diode_w 2 diode_l 0.5  pg_hold_w 1 pg_hold_l 0.5  eao_hold_w 1 eao_hold_l 0.5
+        rpg_l 220 rpg_segments 10  rail 3.0 bus 0.5}
+    dict with plan {}
     begin_cell ldo_drv
 
-    # NMOS row (Mhe, Mb1), enable rails with the PG strap above them, and PMOS row (Mhp, Mb2)
+    # Devices: NMOS row (Mhe, Mb1), rows of ENB, EN and PG, PMOS row (Mhp, Mb2), and Rpg in series with a dummy at each end
     set eao_hold [mos sky130_fd_pr__nfet_01v8 eao_hold 1.2 [expr {$rail - 0.35}] [list w $eao_hold_w l $eao_hold_l nf 1 topc 1 botc 0 viagl 100]]
     set driver [mos sky130_fd_pr__nfet_01v8 driver [expr {[dict get $eao_hold x2] + 0.3}] [expr {$rail - 0.35}] \
         [list w $driver_w l $driver_l nf 1 topc 0 botc 1 viagb 100]]
@@ -606,8 +536,6 @@ proc draw_ldo_drv {} {
     set pg_y [expr {$en_y + 0.9}]
     set pg_hold [mos sky130_fd_pr__pfet_01v8 pg_hold 3.0 [expr {$pg_y + 0.5}] [list w $pg_hold_w l $pg_hold_l nf 1 topc 0 botc 1 viagt 100]]
     set diode [mos sky130_fd_pr__pfet_01v8 diode [dict get $pg_hold x2] [expr {$pg_y + 0.5}] [list w $diode_w l $diode_l nf 1 topc 0 botc 1 viagt 100]]
-
-    # Rpg array with a dummy column at each end, its segments joined in series
     set rpg [resistor sky130_fd_pr__res_high_po_1p41 rpg [expr {[dict get $diode x2] + 1.0}] [expr {$rail - 0.35}] \
         [list l [expr {double($rpg_l) / $rpg_segments}] nx [expr {$rpg_segments + 2}] viagb 100]]
     tie_end_units $rpg
@@ -618,7 +546,7 @@ proc draw_ldo_drv {} {
     paint_box metal2 0 0 $width $rail
     for {set x 1.0} {$x < $width - 0.5} {set x [expr {$x + 4.0}]} {via via1 $x 1.0}
 
-    # EAO bar from the Mhe drain to the Mb1 gate, and the sources to VSS
+    # EAO bar from the Mhe drain to the Mb1 gate, sources to VSS, ENB and EN rails, and hold gate stubs across both
     lassign [gate_pad $driver 0] x1 x2 y1 y2
     set drain_x [strip $eao_hold 1]
     paint_box metal1 [expr {$drain_x - 0.115}] $y1 $x2 $y2
@@ -628,8 +556,6 @@ proc draw_ldo_drv {} {
     port_label EAO metal2 0 [expr {$eao_y - $bus / 2.0}] 0.8 [expr {$eao_y + 1.2}] 3
     wire metal1 0.23 [strip $eao_hold 0] [expr {$rail - 0.5}] [strip $eao_hold 0] [expr {[dict get $eao_hold bottom] + 0.1}]
     wire metal2 0.32 [strip $driver 0] [expr {$rail - 0.5}] [strip $driver 0] [expr {[dict get $driver bottom] + 0.3}] 0 via1
-
-    # ENB and EN rails across the cell, and the hold gate stubs across both
     foreach {name y index} [list ENB $enb_y 6 EN $en_y 5] {
         wire metal2 $bus 0 $y $width $y
         port_label $name metal2 0 [expr {$y - $bus / 2.0}] 1.0 [expr {$y + $bus / 2.0}] $index
@@ -674,8 +600,8 @@ proc draw_ldo_drv {} {
 
 # Pass cell ldo_pass: pass device MP, well clamp MC, well resistor R1 and well capacitor C1
 
-# Tap ring of 0.4 um sides whose outer edge is the given box. The contact
-# strips stop short of the corners so that no cut array is L-shaped.
+# Tap ring of 0.4 um sides whose outer edge is the given box
+# The contact strips stop short of the corners so that no cut array is L-shaped.
 proc tap_ring {diffusion contact x1 y1 x2 y2} {
     set yi1 [expr {$y1 + 0.4}]
     set yi2 [expr {$y2 - 0.4}]
@@ -688,18 +614,18 @@ proc tap_ring {diffusion contact x1 y1 x2 y2} {
 }
 
 proc draw_ldo_pass {} {
-    # MP as 9 columns of 40 fingers, MC, R1 in segments and C1 as a 2 x 2 array
-    set size {mp_w 5 mp_l 0.18 mp_columns 9 mp_fingers 40  mc_w 5 mc_l 0.15 mc_fingers 40  r1_length 250 r1_segments 10  c1_size 30}
-    dict with size {}
-    set plan {cell_width 66.0 vss_top 3.0 vout_bottom 3.5 column_pitch 6.4 array_x 3.5 array_y 8.3}
+    # MP as 9 columns of 40 fingers, MC, R1 in segments, C1 as a 2 x 2 array, and the floor plan
+    set plan {
+        mp_w 5 mp_l 0.18 mp_columns 9 mp_fingers 40  mc_w 5 mc_l 0.15 mc_fingers 40  r1_length 250 r1_segments 10  c1_size 30
+        cell_width 66.0 vss_top 3.0 vout_bottom 3.5 column_pitch 6.4 array_x 3.5 array_y 8.3
+    }
     dict with plan {}
     set half [expr {$mp_w / 2.0}]
     snap internal
     begin_cell ldo_pass
 
-    # The generator draws the 2 x 2 MIM array about its centre, with metal3
-    # c1_size + 2.46 um to either side and metal4 stubs c1_size + 1.6 um above
-    # and below. The stubs reach down to the VOUT rail.
+    # The generator draws the 2 x 2 MIM array about its centre, with metal3 c1_size + 2.46 um to either side and
+    # metal4 stubs c1_size + 1.6 um above and below. The stubs reach down to the VOUT rail.
     set mim_x [expr {$cell_width / 2.0}]
     set mim_reach [expr {$c1_size + 2.46}]
     set mim_stub [expr {$c1_size + 1.6}]
@@ -709,7 +635,7 @@ proc draw_ldo_pass {} {
     set vin_bottom [expr {$bar_y2 + 0.5}]
     set cell_height [expr {$vin_bottom + 6.0}]
 
-    # Pass device columns
+    # Pass device columns in the NW well and its tap ring, then the substrate ring on VSS and the rails
     # Fingers this short get their poly contacts at alternate ends.
     for {set k 0} {$k < $mp_columns} {incr k} {
         set mp($k) [mos sky130_fd_pr__pfet_01v8 mp$k [expr {$array_x + $k * $column_pitch}] $array_y [list w $mp_w l $mp_l nf $mp_fingers guard 0] clockwise]
@@ -717,11 +643,7 @@ proc draw_ldo_pass {} {
     }
     set array_right [dict get $mp([expr {$mp_columns - 1}]) x2]
     set array_top [dict get $mp(0) y2]
-
-    # NW well and its tap ring, then the substrate ring on VSS and the rails
-    set ring_x1 [expr {$array_x - 1.3}]
-    set ring_x2 [expr {$array_right + 1.2}]
-    set ring_y2 [expr {$array_top + 1.05}]
+    lassign [list [expr {$array_x - 1.3}] [expr {$array_right + 1.2}] [expr {$array_top + 1.05}]] ring_x1 ring_x2 ring_y2
     paint_box nwell [expr {$ring_x1 - 0.2}] [expr {$array_y - 2.7}] [expr {$ring_x2 + 0.2}] [expr {$ring_y2 + 0.2}]
     tap_ring nsubdiff nsubdiffcont $ring_x1 [expr {$array_y - 2.5}] $ring_x2 $ring_y2
     paint_box metal1 $ring_x1 [expr {$array_y + 2.7}] [expr {$ring_x1 + 0.4}] $ring_y2
@@ -738,45 +660,35 @@ proc draw_ldo_pass {} {
     paint_box metal2 0 $vout_bottom $cell_width $vout_top
 
     # Source and drain bands on metal2
-    # Each column has its sources on one half and its drains on the other,
-    # mirrored from column to column, so that neighbouring halves of one net
-    # share a band. Sources rise into the VIN plate and drains fall onto VOUT.
+    # Each column has its sources on one half and its drains on the other, mirrored from column to column, so
+    # that neighbouring halves of one net share a band. Sources rise into the VIN plate and drains fall onto VOUT.
     set plate_y [expr {$array_top + 0.25}]
     paint_box metal2 [expr {$array_x - 0.3}] $plate_y $cell_width $vin_bottom
     for {set band 0} {$band <= $mp_columns} {incr band} {
         set left [expr {$band == 0 ? $array_x - 0.3 : [lindex $centres [expr {$band - 1}]] + 0.15}]
         set right [expr {$band == $mp_columns ? $array_right + 0.3 : [lindex $centres $band] - 0.15}]
-        if {$band % 2 == 0} {
-            paint_box metal2 $left [expr {$array_y + 0.5}] $right $plate_y
-        } else {
-            paint_box metal2 $left $vout_bottom $right [expr {$array_top - 0.05}]
-        }
+        paint_box metal2 $left [expr {$band % 2 ? $vout_bottom : $array_y + 0.5}] $right [expr {$band % 2 ? $array_top - 0.05 : $plate_y}]
     }
 
-    # Via1 rows: odd stripes are sources, even stripes (both ends) drains
+    # Via1 rows (odd stripes are sources, even stripes drains), and gate straps on both sides of every column down to the PG bus
+    lassign [list [expr {$array_y - 1.4}] [expr {$array_y - 0.8}]] pg_y1 pg_y2
+    set pad_top [expr {[strip $mp(0) [expr {$mp_fingers - 1}]] + 0.385}]
     foreach k [array names mp] {
+        set cx [dict get $mp($k) cx]
         for {set stripe 0} {$stripe <= $mp_fingers} {incr stripe} {
             set y [strip $mp($k) $stripe]
             set s [expr {($stripe + $k) % 2 ? -1 : 1}]
-            set cx [dict get $mp($k) cx]
             paint_box via1 [expr {$cx + $s * 0.3}] [expr {$y - 0.13}] [expr {$cx + $s * ($half - 0.05)}] [expr {$y + 0.13}]
         }
-    }
-
-    # Gate straps on both sides of every column, down to the PG bus
-    set pg_y1 [expr {$array_y - 1.4}]
-    set pg_y2 [expr {$array_y - 0.8}]
-    set pad_top [expr {[strip $mp(0) [expr {$mp_fingers - 1}]] + 0.385}]
-    foreach cx $centres {
         foreach s {-1 1} {
             paint_box metal1 [expr {$cx + $s * ($half + 0.205)}] $pg_y1 [expr {$cx + $s * ($half + 0.435)}] $pad_top
             paint_box li [expr {$cx + $s * ($half + 0.235)}] [expr {[strip $mp(0) 0] + 0.095}] [expr {$cx + $s * ($half + 0.405)}] $pad_top
         }
     }
-    paint_box metal1 0 $pg_y1 [expr {$cx + $half + 0.435}] $pg_y2
+    paint_box metal1 0 $pg_y1 [expr {[lindex $centres end] + $half + 0.435}] $pg_y2
 
-    # NW well clamp in its own well on VIN, hvt so that it does not clip NW
-    # when the overshoot lifts NW above VIN (same finger pitch as the standard device)
+    # NW well clamp MC in its own well on VIN, its gate EN on li around the row, sources up to VIN and drains down
+    # to the NW bar. It is hvt so that it does not clip NW when the overshoot lifts NW above VIN.
     set mc_x 4.0
     set mc_y [expr {$sub_y2 + 1.8}]
     set mc [mos sky130_fd_pr__pfet_01v8_hvt mc $mc_x $mc_y [list w $mc_w l $mc_l nf $mc_fingers guard 0 viagate 0]]
@@ -786,18 +698,13 @@ proc draw_ldo_pass {} {
     paint_box mcon $mc_x [expr {$y2 + 0.515}] $x2 [expr {$y2 + 0.685}]
     paint_box metal1 [expr {$mc_x - 1.2}] [expr {$y2 + 0.4}] [expr {$x2 + 1.2}] [expr {$y2 + 0.8}]
     paint_box via1 $mc_x [expr {$y2 + 0.45}] $x2 [expr {$y2 + 0.75}]
-
-    # MC gate EN on li around the row, out on metal1 to the left edge
     set gate_right [expr {[strip $mc [expr {$mc_fingers - 1}]] + 0.405}]
     paint_box li [expr {$mc_x - 0.35}] [expr {$bottom - 0.405}] $gate_right [expr {$bottom - 0.235}]
     paint_box li [expr {$mc_x - 0.35}] [expr {$top + 0.235}] $gate_right [expr {$top + 0.405}]
     paint_box li [expr {$mc_x - 0.35}] [expr {$bottom - 0.405}] [expr {$mc_x - 0.1}] [expr {$top + 0.405}]
     set en_y [expr {$mc_y + 3.0}]
     paint_box mcon [expr {$mc_x - 0.31}] [expr {$en_y - 0.085}] [expr {$mc_x - 0.14}] [expr {$en_y + 0.085}]
-
-    # MC sources up to VIN, drains down to the NW bar
-    set nw_bar_y1 [expr {$sub_y2 + 0.5}]
-    set nw_bar_y2 [expr {$sub_y2 + 1.2}]
+    lassign [list [expr {$sub_y2 + 0.5}] [expr {$sub_y2 + 1.2}]] nw_bar_y1 nw_bar_y2
     for {set stripe 0} {$stripe <= $mc_fingers} {incr stripe} {
         set x [strip $mc $stripe]
         if {$stripe % 2 == 1} {
@@ -807,8 +714,8 @@ proc draw_ldo_pass {} {
         }
     }
 
-    # R1 as straight segments in series, joined on li at alternate ends
-    # Its end contacts run down on li to the NW bar, because mcon must not sit on the poly contact.
+    # R1 as straight segments in series, joined on li at alternate ends, and the NW bar under MC and R1
+    # The ends of R1 run down on li to the bar, because mcon must not sit on the poly contact.
     set r1 [resistor sky130_fd_pr__res_high_po_0p35 r1 27.0 $mc_y [list l [expr {double($r1_length) / $r1_segments}] guard 0 nx $r1_segments step 1.5]]
     chain $r1 0 [expr {$r1_segments - 1}] 1 1 li 1.16 1.76 0.175
     set mcon_y [expr {($nw_bar_y1 + $nw_bar_y2) / 2.0}]
@@ -818,9 +725,6 @@ proc draw_ldo_pass {} {
     }
     paint_box metal1 [expr {$x - 0.175}] $nw_bar_y1 [expr {$x + 0.175}] $nw_bar_y2
     paint_box via1 [expr {$x - 0.175}] [expr {$nw_bar_y1 + 0.05}] [expr {$x + 0.175}] [expr {$nw_bar_y2 - 0.05}]
-
-    # NW net: bar under MC and R1, line down the left edge
-    set nw_line [list 0 [expr {$vout_top + 0.5}] [expr {$ring_x1 + 0.6}] [expr {$vin_bottom - 0.5}]]
     paint_box metal1 0.5 $nw_bar_y1 [expr {[dict get $r1 x1] + 0.35}] $nw_bar_y2
     paint_box via1 0.6 [expr {$nw_bar_y1 + 0.1}] [expr {$ring_x1 + 0.4}] [expr {$nw_bar_y2 - 0.1}]
 
@@ -828,13 +732,11 @@ proc draw_ldo_pass {} {
     paint_box via1 2.2 18.0 2.6 20.0
 
     # C1 over the array, bottom plates on VOUT, top plates on NW
+    # The generator leaves the two columns of top plates apart. Their metal4 stubs are carried up past the ends
+    # of the bottom-plate straps (metal4 on VOUT) and joined by one bar, which drops to the NW line at the left edge.
     place sky130_fd_pr__cap_mim_m3_1 c1 [expr {$mim_x - $mim_reach}] [expr {$mim_y - $mim_stub}] [list w $c1_size l $c1_size nx 2 ny 2]
     paint_box metal3 [expr {$mim_x - $mim_reach}] $vout_bottom [expr {$mim_x + $mim_reach}] [expr {$mim_y + $c1_size + 1.0}]
     paint_box via2 [expr {$mim_x - $mim_reach + 0.46}] [expr {$vout_bottom + 0.15}] [expr {$mim_x + $mim_reach - 0.46}] [expr {$vout_bottom + 0.45}]
-
-    # The generator leaves the two columns of top plates apart. Their metal4
-    # stubs are carried up past the ends of the bottom-plate straps (metal4 on
-    # VOUT) and joined by one bar, which drops to the NW line at the left edge.
     foreach centre [list [expr {-$c1_size / 2.0 - 2.26}] [expr {$c1_size / 2.0 + 0.8}]] {
         paint_box metal4 [expr {$mim_x + $centre - 0.26}] [expr {$mim_y + $mim_stub - 0.1}] [expr {$mim_x + $centre + 0.26}] $bar_y2
     }
@@ -843,30 +745,27 @@ proc draw_ldo_pass {} {
     paint_box via2 0.3 [expr {$bar_y1 + 0.2}] 1.2 [expr {$bar_y2 - 0.1}]
     paint_box via3 1.5 [expr {$bar_y1 + 0.2}] 2.5 [expr {$bar_y2 - 0.1}]
 
-    # Ports
-    # The top cell also takes VIN from the plate above the array.
+    # Ports, and the VIN plate above the array, where the top cell also takes VIN
     port_label VIN metal2 0 $vin_bottom $cell_width $cell_height 1
     dict set ports VIN_plate [list [expr {$array_x - 0.3}] $plate_y $cell_width $vin_bottom]
     port_label VSS metal2 0 0 $cell_width $vss_top 2
     port_label PG metal1 0 $pg_y1 1.0 $pg_y2 3
     port_label VOUT metal2 0 $vout_bottom $cell_width $vout_top 4
     port_label EN metal1 0 [expr {$en_y - 0.25}] [expr {$mc_x - 0.08}] [expr {$en_y + 0.25}] 5
-    port_label NW metal2 {*}$nw_line 6
+    port_label NW metal2 0 [expr {$vout_top + 0.5}] [expr {$ring_x1 + 0.6}] [expr {$vin_bottom - 0.5}] 6
     return $ports
 }
 
 # Feedback divider ldo_fb
 
 proc draw_ldo_fb {} {
-    set length 52.5
-    set units 14
-    set above 5
-    set rail 2.0
+    set plan {length 52.5 units 14 above 5 rail 2.0}
+    dict with plan {}
     begin_cell ldo_fb
 
     # Resistor array
-    # Columns run dummy, a0, b0, a1, b1 ... and a dummy again, and node j
-    # (counted from the VSNS end) lies on the lower heads when units - j is even.
+    # Columns run dummy, a0, b0, a1, b1 ... and a dummy again, and node j (counted from the VSNS end) lies on
+    # the lower heads when units - j is even.
     set columns [expr {2 * $units + 2}]
     set array [resistor sky130_fd_pr__res_high_po_1p41 array 0 [expr {$rail - 0.3}] [list l $length nx $columns m 1 viagb 100 viagt 100]]
     set xs [dict get $array units]
@@ -886,8 +785,7 @@ proc draw_ldo_fb {} {
         }
     }
 
-    # Heads tied to the guard ring
-    # Both dummies and the VSS end of each string reach the ring's met1 directly.
+    # Heads tied to the guard ring: both dummies, and the VSS end of each string
     foreach column [list 0 [expr {$columns - 1}] [expr {2 * $units - 1}] [expr {2 * $units}]] {
         set x [lindex $xs $column]
         foreach s [expr {$column in [list 0 [expr {$columns - 1}]] ? {-1 1} : [lindex $side $units]}] {
@@ -920,8 +818,8 @@ proc draw_ldo_fb {} {
 
 # Top cell ldo
 
-# Place a drawn leaf, turned upsidedown or sideways in its box if asked, and
-# return its port rectangles in the top cell, with its box under the key box
+# Place a drawn leaf, turned upsidedown or sideways in its box if asked, and return its port rectangles in
+# the top cell, with its box under the key box
 proc leaf {leaves cell id x y {turn {}}} {
     lassign [set box [place $cell $id $x $y {} $turn]] left bottom right top
     set ports [dict map {name rect} [dict get $leaves $cell] {
@@ -943,9 +841,7 @@ proc pin {ports name axis} {
 
 # Wires 0.4 um wide through a list of points, with a via stack at the last one if asked
 proc route {layer points {stack {}}} {
-    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
-        wire $layer 0.4 $x1 $y1 $x2 $y2 0.2
-    }
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {wire $layer 0.4 $x1 $y1 $x2 $y2 0.2}
     if {$stack ne ""} {via [lindex $stack 0] $x2 $y2 {*}[lrange $stack 1 end]}
 }
 
@@ -958,15 +854,13 @@ proc draw_ldo {leaves} {
     set channel 6.0
     set rail 3.0
     set v1 {via1 0.25 0.2}
+    begin_cell ldo
 
-    units microns
-    cellname create ldo
-    load ldo
-
-    # Floor plan
-    # The amplifier sits on the ground rail with the bias cell and the driver
-    # upside down on top of it, so the three VIN rails meet in one. The pass
-    # cell stands on the ground rail at the right and the divider above it.
+    # Floor plan and tracks
+    # The amplifier sits on the ground rail with the bias cell and the driver upside down on top of it, so the
+    # three VIN rails meet in one. The pass cell stands on the ground rail at the right and the divider above it.
+    # Tracks run in columns in the left channel, drops beside the bias cell, lanes beside the driver and rows
+    # above the divider.
     set ea [leaf $leaves ldo_ea xea $channel 0]
     lassign [dict get $ea box] - - ea_right ea_top
     set bias [leaf $leaves ldo_bias xbias $channel [expr {$ea_top + 0.5}] upsidedown]
@@ -978,9 +872,6 @@ proc draw_ldo {leaves} {
     set fb [leaf $leaves ldo_fb xfb [expr {$pass_right - [lindex [dict get $leaves ldo_fb VSS] 2]}] [expr {$pass_top + 1.0}] sideways]
     lassign [dict get $fb box] fb_x fb_y - fb_top
     set right [expr {$pass_right + 5.0}]
-
-    # Tracks: columns in the left channel, drops beside the bias cell, lanes
-    # beside the driver and rows above the divider
     foreach {name x} {VSS 0.25 NB 1.2 FB 2.0 VREFI 2.8 NC 3.6 ENB 4.4 EN 5.2} {set column($name) $x}
     foreach {name offset} {EN 0.6 ENB 1.4 EAO 2.2} {set drop($name) [expr {$bias_right + $offset}]}
     foreach {name offset} {PG 0.8 EAO 1.6 EN 2.4 VSS 3.9} {set lane($name) [expr {$drv_right + $offset}]}
@@ -988,9 +879,8 @@ proc draw_ldo {leaves} {
     set top(ENB) [expr {$bias_top + 1.9}]
 
     # Ground
-    # The bias cell, the driver and the divider have their ground rails well
-    # above the floor. The bias cell reaches it through a metal2 riser at the
-    # left edge, the other two through one beside the pass cell.
+    # The bias cell, the driver and the divider have their ground rails well above the floor. The bias cell
+    # reaches it through a metal2 riser at the left edge, the other two through one beside the pass cell.
     paint_box metal1 0 0 $channel $rail
     foreach {x1 x2 x3} [list $ea_right $pass_x [expr {$pass_x - 0.3}] $pass_right $right [expr {$right - 1.0}]] {
         paint_box metal1,metal2 $x1 0 $x2 $rail
@@ -1009,19 +899,17 @@ proc draw_ldo {leaves} {
     }
 
     # Supply from the amplifier rail to the bias cell and the pass cell
-    # The two rails are kept apart and joined at the ends only, because as
-    # one 5 um rail they would need 0.28 um to the bias cell's own metal1.
-    foreach x [list $channel [expr {$bias_right - 2.0}]] {
-        paint_box metal1 $x [expr {$ea_top - 1.0}] [expr {$x + 2.0}] [expr {$bias_y + 1.0}]
-    }
+    # The two rails are kept apart and joined at the ends only, because as one 5 um rail they would need
+    # 0.28 um to the bias cell's own metal1.
+    foreach x [list $channel [expr {$bias_right - 2.0}]] {paint_box metal1 $x [expr {$ea_top - 1.0}] [expr {$x + 2.0}] [expr {$bias_y + 1.0}]}
     set vin_y1 [lindex [dict get $pass VIN] 1]
     paint_box metal1 [expr {$ea_right - 0.5}] [expr {$ea_top - $rail}] [expr {$ea_right + 9.0}] $ea_top
     paint_box metal1 [expr {$ea_right + 1.2}] $vin_y1 [expr {$ea_right + 9.0}] $ea_top
     paint_box metal1 [expr {$ea_right + 1.2}] $vin_y1 [expr {$pass_x + 1.0}] $pass_top
 
     # VOUT exit and VIN entry beside the pass cell
-    # The C1 bottom plate on metal3 carries VOUT over the whole pass cell, so
-    # the exit takes it on metal3 as well as from the 5 um metal2 rail.
+    # The C1 bottom plate on metal3 carries VOUT over the whole pass cell, so the exit takes it on metal3 as
+    # well as from the 5 um metal2 rail.
     set vout_bottom [lindex [dict get $pass VOUT] 1]
     set vin_bottom [lindex [dict get $pass VIN_plate] 1]
     set vout_top [expr {$vin_bottom - 1.4}]
@@ -1032,7 +920,7 @@ proc draw_ldo {leaves} {
         paint_box via1 [expr {$pass_right + 0.3}] [expr {$y1 + 0.3}] [expr {$right - 1.0}] [expr {$y2 - 0.3}]
     }
 
-    # VOUT to the bottom of Cc, and EAO from the amplifier to the driver
+    # VOUT to the bottom of Cc, EAO from the amplifier to the driver, and PG from the driver to the pass cell
     foreach {name cut} {VOUT via2 EAO via1} {
         set y [pin $ea $name y]
         paint_box metal2 [expr {$ea_right - 0.5}] [expr {$y - 0.3}] [expr {$ea_right + 0.5}] [expr {$y + 0.3}]
@@ -1042,11 +930,8 @@ proc draw_ldo {leaves} {
     paint_box metal3 [expr {$ea_right + 0.05}] [expr {$y - 0.5}] [expr {$pass_x + 1.5}] [expr {$y + 0.5}]
     set y [pin $ea EAO y]
     route metal1 [list [expr {$ea_right + 0.3}] $y $lane(EAO) $y] $v1
-    route metal2 [list $lane(EAO) $y $lane(EAO) $top(EAO) $drop(EAO) $top(EAO) \
-        $drop(EAO) [pin $drv EAO y] [pin $drv EAO x] [pin $drv EAO y]]
+    route metal2 [list $lane(EAO) $y $lane(EAO) $top(EAO) $drop(EAO) $top(EAO) $drop(EAO) [pin $drv EAO y] [pin $drv EAO x] [pin $drv EAO y]]
     net_label EAO metal2 $lane(EAO) [expr {$y + 10.0}]
-
-    # PG from the driver to the pass cell
     set y [pin $pass PG y]
     route metal2 [list [pin $drv PG x] [pin $drv PG y] $lane(PG) [pin $drv PG y] $lane(PG) $y] $v1
     route metal1 [list $lane(PG) $y [pin $pass PG x] $y]
@@ -1071,13 +956,17 @@ proc draw_ldo {leaves} {
     route metal2 [list $drop(ENB) $top(ENB) $drop(ENB) [pin $drv ENB y] [pin $drv ENB x] [pin $drv ENB y]]
     net_label ENB metal2 $x [expr {$y + 5.0}]
 
-    # EN along the top edge to the driver and the pass cell
+    # EN along the top edge to the driver and the pass cell, and VSNS from the divider to the right edge
     set x $column(EN)
     set y [pin $pass EN y]
     via via1 $x [pin $bias EN y] 0.25 0.2
     route metal2 [list $x [pin $bias EN y] $x $top(EN) $lane(EN) $top(EN) $lane(EN) $y] $v1
     route metal2 [list $drop(EN) $top(EN) $drop(EN) [pin $drv EN y] [pin $drv EN x] [pin $drv EN y]]
     route metal1 [list $lane(EN) $y [pin $pass EN x] $y]
+    set x [pin $fb VSNS x]
+    set vsns_y [expr {$fb_top + 0.6}]
+    paint_box metal2 [expr {$x - 1.2}] [expr {$fb_top - 0.4}] [expr {$x + 1.2}] [expr {$vsns_y + 0.4}]
+    paint_box metal2 $x [expr {$vsns_y - 0.4}] $right [expr {$vsns_y + 0.4}]
 
     # FB from the divider along the top edge and down the left channel
     set x [pin $fb FB x]
@@ -1088,14 +977,8 @@ proc draw_ldo {leaves} {
     route metal2 [list $column(FB) $top(FB) $column(FB) $y [pin $ea FB x] $y]
     net_label FB metal2 $column(FB) [expr {$y + 5.0}]
 
-    # VSNS from the divider to the right edge, and NW, which exists only inside the pass cell
-    set x [pin $fb VSNS x]
-    set vsns_y [expr {$fb_top + 0.6}]
-    paint_box metal2 [expr {$x - 1.2}] [expr {$fb_top - 0.4}] [expr {$x + 1.2}] [expr {$vsns_y + 0.4}]
-    paint_box metal2 $x [expr {$vsns_y - 0.4}] $right [expr {$vsns_y + 0.4}]
+    # Ports, and a label on NW, which exists only inside the pass cell
     net_label NW metal2 [pin $pass NW x] [pin $pass NW y]
-
-    # Ports
     set edge [expr {$right - 0.7}]
     port_label VIN metal2 $edge $vin_bottom $right $pass_top 1
     port_label VSS metal2 $edge 0 $right $rail 2
@@ -1105,11 +988,9 @@ proc draw_ldo {leaves} {
         set y [pin $bias $name y]
         port_label $name metal1 0 [expr {$y - 0.2}] [expr {$channel + 0.5}] [expr {$y + 0.2}] $index
     }
-
-    write_out ldo {VIN inout power  VSS inout ground  VOUT output power  VSNS input signal
-        VREF input signal  IBIAS input signal  EN input signal}
+    write_out ldo {VIN inout power  VSS inout ground  VOUT output power  VSNS input signal  VREF input signal
+        IBIAS input signal  EN input signal}
 }
 
-draw_ldo [dict create ldo_bias [draw_ldo_bias] ldo_ea [draw_ldo_ea] ldo_drv [draw_ldo_drv] \
-    ldo_pass [draw_ldo_pass] ldo_fb [draw_ldo_fb]]
+draw_ldo [dict create ldo_bias [draw_ldo_bias] ldo_ea [draw_ldo_ea] ldo_drv [draw_ldo_drv] ldo_pass [draw_ldo_pass] ldo_fb [draw_ldo_fb]]
 quit -noprompt
