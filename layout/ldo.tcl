@@ -40,11 +40,7 @@ proc port_label {name layer x1 y1 x2 y2 index} {
     dict set ports $name [list $x1 $y1 $x2 $y2]
 }
 
-proc begin_cell {name} {
-    load $name
-    units microns
-    box values 0 0 0 0
-}
+proc begin_cell {name} {load $name; units microns}
 
 # GDS and LEF view of the top cell
 # With -pinonly the pins are the labelled port boxes alone, and the rest of each net goes into OBS, so a
@@ -845,10 +841,7 @@ proc route {layer points {stack {}}} {
     if {$stack ne ""} {via [lindex $stack 0] $x2 $y2 {*}[lrange $stack 1 end]}
 }
 
-proc net_label {name layer x y} {
-    wire $layer 0.4 $x $y $x $y 0.2
-    label $name c $layer
-}
+proc net_label {name layer x y} {wire $layer 0.4 $x $y $x $y 0.2; label $name c $layer}
 
 proc draw_ldo {leaves} {
     set channel 6.0
