@@ -74,7 +74,7 @@ Figures
 -------
 
 Every figure comes from the sign-off run `signoff run signoff/ldo.toml` at
-commit 22f3c4b (build/signoff/ldo/spec/table.md), except where the table says
+commit d9ef4a4 (build/signoff/ldo/spec/table.md), except where the table says
 otherwise. That run ends in SIGNOFF OPEN: the rows marked missed stand in
 signoff/pending, so the corners are simulated but not signed off. Settling time
 runs from the start of a load edge or of EN to the last time VOUT leaves a band
@@ -99,7 +99,7 @@ Peak deviation, rising step                        at most 200 mV  337 mV       
 Peak deviation, falling step                       at most 200 mV  477 mV         ff_hot               -277 mV    extraction                       missed
 Settling to 1 %, rising step                       at most 3 us    2.88 us        ss_hot               0.12 us    extraction                       met
 Settling to 1 %, falling step                      at most 3 us    2.69 us        ff_hot               0.31 us    extraction                       met
-Source-well forward current, either step, 105 C    at most 1 uA    0.080 uA       ff_hot               0.92 uA    extraction (replica junction)    met
+Well junctions' forward current, steps, 105 C      at most 1 uA    0.29 uA        ff_hot               0.71 uA    extraction (replica junctions)   met
 EN to VOUT within 1 %, 0 and 20 mA                 at most 20 us   14.7 us        ss_cold, 20 mA       5.3 us     extraction                       met
 Highest VOUT during start-up                       at most 1.50 V  1.434 V        ff_hot, 0 A          66 mV      extraction                       met
 Model against transistors, peak deviation          at most 15 %    8.9 %          ss_cold              6.1 %      model and extraction             met
@@ -127,12 +127,19 @@ Source-well current as EN falls, 105 C             at most 1 uA    0.00027 uA   
 Main curves
 -----------
 
-The load step and the start-up at tt on the extraction, with EAO, PG and NW
-under VOUT (`make plots`). In the step NW follows VOUT down by about 0.2 V at
-the rising edge, which is the bulk assist at work, and rises above VIN after the
-falling edge.
+The load step at tt and at ff_hot on the extraction, with VOUT, EAO, PG, NW and
+the load current in a window of 5 us round each edge (`make plots`). At tt NW
+follows VOUT down by about 0.2 V at the rising edge, which is the bulk assist at
+work, and after the falling edge it rises above VIN (0.35 V at ff_hot), where
+the well clamp's drain junction conducts 0.21 uA at 105 C. That junction and
+MP's source junction are both read by the step testbench's replica, 0.29 uA
+together at ff_hot and 105 C.
 
 .. image:: step_tt.png
+
+.. image:: step_ff_hot.png
+
+The start-up at tt on the extraction, EN rising at 2 us and falling at 40 us.
 
 .. image:: startup_tt.png
 
@@ -164,7 +171,7 @@ to deviation_3.rst, each lost the margin at 100 uA.
 
 The lowest VOUT of the mismatch run is missed: 4 of the 90 samples lie under
 1.372 V (1.364 V at worst, tt, 1.65 V, 20 mA), because the amplifier's loads
-leave 12.4 mV (one sigma) at VOUT, twice the 6 mV that the accuracy budget
+leave 12.6 mV (one sigma) at VOUT, twice the 6 mV that the accuracy budget
 allows. The highest sample, 1.4277 V, meets its row by 0.3 mV. The line row (a
 project row of 5 mV) is missed by the same amplifier, because Md6's
 source-drain voltage follows VIN. Four recorded attempts
@@ -177,10 +184,11 @@ What was not run
 ----------------
 
 The crossings of the corners (ss with low res and high cap, ff with the reverse,
-ff and hot at 1.65 V, ss and cold at 1.95 V) were run with `make crossings` on
-the design of commit 22f3c4b, outside CI, and doc/crossings.rst records the
-misses there (three project rows at ff with high res and low cap, and the
-falling-step settling, 3.06 us, at ff, hot and 1.65 V). Noise was not simulated. The mismatch run has 30 samples at tt
+ff and hot at 1.65 V, ss and cold at 1.95 V) were run with `make crossings` at
+commit 27688a3, outside CI, and doc/crossings.rst records the misses there
+(three project rows at ff with high res and low cap, and the falling-step
+settling, 3.06 us, at ff, hot and 1.65 V), each with three recorded attempts
+under doc/attempts. Noise was not simulated. The mismatch run has 30 samples at tt
 and each of three supplies, so the share of parts outside the band (about 6 %
 at the bottom from this run's spread) is an estimate. Layout parasitics are
 capacitance only (no wire resistance).

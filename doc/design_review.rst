@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan, and a second review of the plan followed. This table
 keeps every finding, what was done about it and the run that covers it. Status
-is from the sign-off run ``signoff run signoff/ldo.toml`` at commit 22f3c4b,
+is from the sign-off run ``signoff run signoff/ldo.toml`` at commit d9ef4a4,
 whose benches run the extraction (the stability bench the leaves' schematics
 with the extracted wiring).
 
@@ -298,7 +298,7 @@ Review of the drawn regulator
        the tail's, 0.142 V at ss_cold and 1.65 V, and the pair keeps at least
        0.145 V (ff_cold), so the circuit needed no change.
      - ea_headroom
-     - @@24
+     - passed: 0.142 V
    * - 25
      - vout_max_mismatch is met by the draw, not by the design (12.4 mV one
        sigma, the limit 1.8 sigma above the nominal output).
@@ -308,7 +308,7 @@ Review of the drawn regulator
        margin at 1 mA and 20 mA. The design is unchanged and both rows stand
        in signoff/pending's reasons with one sigma reported.
      - vout_min_mismatch, vout_max_mismatch
-     - @@25
+     - missed: 1.364 V, 12.6 mV one sigma
    * - 26
      - After the falling step at ff_hot NW rises 0.35 V above VIN and forward
        biases the well clamp MC's drain junction, which no row read.
@@ -317,7 +317,7 @@ Review of the drawn regulator
        source junction, prints the largest V(NW) - V(VIN) (nw_over_vin_v) and
        each junction's current, and judges their sum.
      - well_junction
-     - @@26
+     - passed: 0.29 uA (0.08 uA MP, 0.21 uA MC, NW 0.35 V above VIN)
    * - 27
      - The model stayed NaN once EN had been unknown, and read a NaN IBIAS as
        enabled.
@@ -365,14 +365,19 @@ Review of the drawn regulator
        procedures), which the bulk_assist row now reads. The extraction is
        solved with KLU.
      - CI time
-     - @@31
+     - passed: 14.5 minutes
    * - 32
      - layout/ldo.tcl was 1,707 lines with three families of helpers and the
        top cell's pins typed in as numbers.
      - medium
-     - @@32
+     - layout/ldo.tcl is 989 lines on one set of shared procedures (via stack,
+       straight wire, device placement with the kit's MOS geometry, resistor
+       chain, write-out), and each leaf's procedure returns its port rectangles,
+       from which the top cell wires. The GDS is identical to the old script's
+       in every leaf; the top cell differs only in the NW label's metal2 pad
+       (0.3 um2), by a KLayout XOR. Both fault patches were rewritten.
      - DRC, LVS and every extracted row unchanged
-     - @@32s
+     - passed: DRC, LVS and the faults in signoff/ldo_layout.toml
    * - 33
      - The step plot spanned 5 us to 45 us, so neither edge could be read.
      - low

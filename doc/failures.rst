@@ -473,3 +473,19 @@ headroom. Both need more current in the cascodes, and the ground current has
 1.3 uA left. The mismatch rows and the line row stay in signoff/pending with the
 sign-off run's figures.
 
+
+The clamp's junction replica first counted its channel
+------------------------------------------------------
+
+When MC's drain junction joined the step testbench's replica, the replica
+device had its gate and source on the well side and its drain raised by the
+largest V(NW) - V(VIN). With the drain 0.35 V above the other terminals the
+PMOS conducts through its channel, drain acting as source, so the first run
+read 2.84 uA at ff_hot and 105 C and failed the well_junction row. In the
+circuit that channel current is MC carrying NW back to VIN, which is its job
+and injects nothing into the substrate.
+
+Fix: the replica's gate and source sit on its drain, so only the drain
+junction conducts. A stand-alone operating point at the same bias gives
+0.21 uA for the junction and 2.76 uA with the channel, and the sign-off run at
+d9ef4a4 reads 0.29 uA for both junctions of the well.

@@ -35,7 +35,7 @@ and netgen through signoff.
 The drawn regulator meets every row of the specification but the two peak
 deviations and the lowest mismatch sample, and misses the project's own line
 row. The figures below come from the sign-off run of the extraction at commit
-22f3c4b (`make signoff`). That run ends in SIGNOFF OPEN, so nothing here is
+d9ef4a4 (`make signoff`). That run ends in SIGNOFF OPEN, so nothing here is
 signed off yet, and signoff/pending lists every open row with its reason.
 [doc/datasheet.rst](doc/datasheet.rst) gives every row with its corner, margin
 and source, the ports, the operating conditions and the main curves.
@@ -82,9 +82,9 @@ make test        # netlists the leaf cells, runs the model's testbench in Icarus
 
 `make layout` runs layout/ldo.tcl in batch Magic and writes build/layout/ldo.gds.
 `make signoff` runs the whole sign-off of signoff/ldo.toml (five corners,
-mismatch, the model bench and the planted faults, on the extraction, 25 minutes
-on 8 cores at commit 22f3c4b; the whole of `.ci/run` took 24 minutes at commit
-ad606f5). `make crossings` runs the corner crossings once, outside CI. `.ci/run`
+mismatch, the model and bulk benches and the planted faults, on the extraction,
+13 minutes on 8 cores at commit d9ef4a4; the whole of `.ci/run` on a clean clone
+took 14.5 minutes there). `make crossings` runs the corner crossings once, outside CI. `.ci/run`
 installs the Debian packages it uses, then netlists, draws, tests and signs off
 every configuration in signoff/.
 
