@@ -82,7 +82,7 @@ model-params: netlist layout
 	cp $(MODEL_TT)/ldo_params.svh build/model/ldo_params_tt.svh
 
 # The model's defaults (model/ldo_defaults.svh) and their table in
-# doc/model_params.inc, both from the tt run of model-params. Rerun it after
+# doc/model.rst, both from the tt run of model-params. Rerun it after
 # every change to the design and commit both files.
 model-defaults: model-params
 	tclsh model/params.tcl defaults $(MODEL_TT)/ldo_params.svh

@@ -331,10 +331,10 @@ Review of the drawn regulator
      - The model's defaults disagreed with doc/model.rst, and the testbench held
        a third copy.
      - low
-     - model/ldo_defaults.svh and doc/model_params.inc are both written by
-       model/params.tcl from one tt run (make model-defaults). ldo.sv and
-       ldo_tb.sv take the defaults from the first, doc/model.rst includes the
-       second, and tests/model_defaults.test checks that they agree.
+     - model/ldo_defaults.svh and the parameter tables in doc/model.rst are
+       both written by model/params.tcl from one tt run (make
+       model-defaults). ldo.sv and ldo_tb.sv take the defaults from the
+       first, and tests/model_defaults.test checks that they agree.
      - tests/model_defaults.test
      - passed
    * - 29

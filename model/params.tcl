@@ -6,7 +6,7 @@
 # The first runs the block decks on $SIGNOFF_HEADER and $SIGNOFF_NETLIST in DIR
 # and writes DIR/ldo_params.svh (parameter overrides for model/ldo.sv) and
 # DIR/ldo_params.txt. The second turns a tt run's overrides into the model's
-# defaults, model/ldo_defaults.svh, and their table in doc/model_params.inc.
+# defaults, model/ldo_defaults.svh, and their table in doc/model.rst.
 
 namespace eval params {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -441,23 +441,56 @@ proc params::write_text {file text} {
     file rename -force $file.new $file
 }
 
+# The document's table sits between two comment lines, so that it builds
+# without an include wherever docutils is run from
+namespace eval params {
+    variable table_begin ".. parameter tables begin"
+    variable table_end ".. parameter tables end"
+}
+
+proc params::table_block {file} {
+    variable table_begin
+    variable table_end
+    set channel [open $file]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    set first [lsearch -exact $lines $table_begin]
+    set last [lsearch -exact $lines $table_end]
+    if {$first < 0 || $last < 0 || $last < $first} {
+        error "$file has no parameter tables between \"$table_begin\" and \"$table_end\""
+    }
+    list $lines $first $last
+}
+
+proc params::splice_table {file tables} {
+    lassign [table_block $file] lines first last
+    set block [list "" {*}[split $tables \n] ""]
+    write_text $file [join [lreplace $lines [expr {$first + 1}] [expr {$last - 1}] {*}$block] \n]
+}
+
+proc params::committed_table {file} {
+    lassign [table_block $file] lines first last
+    string trim [join [lrange $lines [expr {$first + 1}] [expr {$last - 1}]] \n] \n
+}
+
 # The model's defaults and their table from a tt run's overrides
-proc params::defaults {source svh table} {
+proc params::defaults {source svh document} {
     lassign [read_overrides $source] corner p
     if {$corner ne "tt"} {
         error "$source was written at corner $corner, and the defaults are tt"
     }
     set defaults [defaults_text $p]
     set tables [table_text $p]
+    table_block $document
     write_text $svh $defaults
-    write_text $table $tables
+    splice_table $document $tables
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {
         if {[llength $argv] == 2 && [lindex $argv 0] eq "defaults"} {
             params::defaults [lindex $argv 1] [file join $params::root model ldo_defaults.svh] \
-                [file join $params::root doc model_params.inc]
+                [file join $params::root doc model.rst]
         } elseif {[llength $argv] == 1} {
             set dir [file normalize [lindex $argv 0]]
             file mkdir $dir

@@ -60,7 +60,7 @@ test overrides-6 {missing file} -body {
 
 test defaults-1 {defaults written from a tt run read back as they were} -setup {
     set svh [makeFile {} defaults.svh]
-    set table [makeFile {} defaults.inc]
+    set table [makeFile ".. parameter tables begin\n.. parameter tables end" defaults.rst]
 } -body {
     params::defaults [file join $cases params_tt.svh] $svh $table
     set p [lindex [params::read_overrides [file join $cases params_tt.svh]] 1]
@@ -70,7 +70,7 @@ test defaults-1 {defaults written from a tt run read back as they were} -setup {
         [lsearch -inline $lines "`define LDO_GMB3 *"]
 } -cleanup {
     removeFile defaults.svh
-    removeFile defaults.inc
+    removeFile defaults.rst
 } -result [list 1 "// Written by make model-defaults (model/params.tcl) from the block runs at tt" \
     "`define LDO_AW 0.8" "`define LDO_GMB3 0.0255"]
 
@@ -86,7 +86,7 @@ test defaults-2 {a negative value is put in parentheses and read back} -body {
 
 test defaults-3 {another corner is refused and nothing is written} -setup {
     set svh [file join [temporaryDirectory] refused.svh]
-    set table [file join [temporaryDirectory] refused.inc]
+    set table [file join [temporaryDirectory] refused.rst]
 } -body {
     set status [catch {params::defaults [file join $cases params_ss.svh] $svh $table} message]
     list $status $message [file exists $svh] [file exists $table]
@@ -124,9 +124,32 @@ test table-3 {a tt run's table is well formed} -setup {
     removeFile table.rst
 } -result {}
 
+test splice-1 {the tables go between the markers and nothing else moves} -setup {
+    set file [makeFile "Title\n=====\n\n.. parameter tables begin\n\nold table\n\n.. parameter tables end\n\nAfter." doc.rst]
+} -body {
+    params::splice_table $file "new\ntable"
+    list [contents $file] [params::committed_table $file]
+} -cleanup {
+    removeFile doc.rst
+} -result [list "Title\n=====\n\n.. parameter tables begin\n\nnew\ntable\n\n.. parameter tables end\n\nAfter.\n" "new\ntable"]
+
+test splice-2 {a document without the end marker is refused} -setup {
+    set file [makeFile "Title\n\n.. parameter tables begin\n\nold table\n" doc.rst]
+} -body {
+    params::splice_table $file "new"
+} -cleanup {
+    removeFile doc.rst
+} -returnCodes error -match glob -result {*has no parameter tables between*}
+
+test splice-3 {markers in the wrong order are refused} -setup {
+    set file [makeFile ".. parameter tables end\n\n.. parameter tables begin\n" doc.rst]
+} -body {
+    params::committed_table $file
+} -returnCodes error -match glob -result {*has no parameter tables between*}
+
 test committed-1 {the committed table comes from the committed defaults} -body {
     set p [params::read_defaults [file join $root model ldo_defaults.svh]]
-    expr {[params::table_text $p] eq [string trimright [contents [file join $root doc model_params.inc]] \n]}
+    expr {[params::table_text $p] eq [params::committed_table [file join $root doc model.rst]]}
 } -result 1
 
 test committed-2 {doc/model.rst builds without a warning} -body {
