@@ -365,7 +365,7 @@ Review of the drawn regulator
        procedures), which the bulk_assist row now reads. The extraction is
        solved with KLU.
      - CI time
-     - passed: 14.5 minutes
+     - passed: 11.5 minutes (e00a47d)
    * - 32
      - layout/ldo.tcl was 1,707 lines with three families of helpers and the
        top cell's pins typed in as numbers.

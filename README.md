@@ -83,8 +83,8 @@ make test        # netlists the leaf cells, runs the model's testbench in Icarus
 `make layout` runs layout/ldo.tcl in batch Magic and writes build/layout/ldo.gds.
 `make signoff` runs the whole sign-off of signoff/ldo.toml (five corners,
 mismatch, the model and bulk benches and the planted faults, on the extraction,
-13 minutes on 8 cores at commit d9ef4a4; the whole of `.ci/run` on a clean clone
-took 14.5 minutes there). `make crossings` runs the corner crossings once, outside CI. `.ci/run`
+9 minutes on 8 cores at commit e00a47d; the whole of `.ci/run` on a clean clone
+took 11.5 minutes there, with the same figures as the run at d9ef4a4). `make crossings` runs the corner crossings once, outside CI. `.ci/run`
 installs the Debian packages it uses, then netlists, draws, tests and signs off
 every configuration in signoff/.
 
