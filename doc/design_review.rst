@@ -375,7 +375,8 @@ Review of the drawn regulator
        chain, write-out), and each leaf's procedure returns its port rectangles,
        from which the top cell wires. The GDS is identical to the old script's
        in every leaf; the top cell differs only in the NW label's metal2 pad
-       (0.3 um2), by a KLayout XOR. Both fault patches were rewritten.
+       (0.3 um2), by a KLayout XOR. The four fault patches that edit the script
+       were refreshed against it, and each still plants the same lines.
      - DRC, LVS and every extracted row unchanged
      - passed: DRC, LVS and the faults in signoff/ldo_layout.toml
    * - 33
