@@ -224,11 +224,7 @@ proc params::extract {dir} {
 
 proc params::write {dir p} {
     set names [names]
-    foreach name $names {
-        if {![dict exists $p $name]} {
-            error "no value for $name"
-        }
-    }
+    missing_names "the parameter set" $p
     set svh [open [file join $dir ldo_params.svh] w]
     puts $svh "// Written by model/params.tcl from block runs at corner\
         [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "unknown"}]"
@@ -297,13 +293,17 @@ proc params::read_defaults {file} {
     return $p
 }
 
-proc params::check_names {file p} {
-    set names [names]
-    foreach name $names {
+proc params::missing_names {source p} {
+    foreach name [names] {
         if {![dict exists $p $name]} {
-            error "$file gives no $name"
+            error "$source gives no $name"
         }
     }
+}
+
+proc params::check_names {file p} {
+    set names [names]
+    missing_names $file $p
     foreach name [dict keys $p] {
         if {$name ni $names} {
             error "$file gives $name, which the model does not have"
