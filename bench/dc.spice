@@ -1,20 +1,22 @@
-* ldo dc: load swept 0 to 20 mA at the corner's VIN
+* DC testbench body: load swept from 0 to {iload_max} at the corner's VIN
 
-.include spice/ldo.spice
 .include bench/ldo_env.spice
 
 ven en_src 0 {vdd}
 ren en_src en 1k
-xdut vin 0 vout vout vref ibias en ldo
 
 vctl ctl 0 0
 bload vout 0 i = v(ctl) * min(1, max(v(vout), 0) / 0.3)
+
+* A row's parameters follow the deck and the last .param wins, so this is only
+* the default end of the sweep
+.param iload_max=20m
 
 * 1 mA steps: the figures of 0.25 mA steps to 4 uV, at the five corners and in
 * 30 mismatch samples at each (schematic), because VOUT and the amplifier's
 * voltages are monotonic in the load, and each point of the extraction takes
 * about half a second
-.dc vctl 0 20m 1m
+.dc vctl 0 {iload_max} 1m
 .meas dc vout_min_v min v(vout)
 .meas dc vout_max_v max v(vout)
 
@@ -29,4 +31,3 @@ bload vout 0 i = v(ctl) * min(1, max(v(vout), 0) / 0.3)
 * EAO's margin over its floor with no load: Md4's drain-source voltage beyond the
 * 0.1 V (about 4 kT/q) that weak-inversion saturation needs
 .meas dc eao_margin_v find par('v(xdut.eao) - v(xdut.xea.n2) - 0.1') at=0
-.end

@@ -1,11 +1,9 @@
-* ldo line: VIN swept from 1.65 V to 1.95 V at {iload}, VOUT span
+* Line testbench body: VIN swept from 1.65 V to 1.95 V at {iload}, VOUT span
 
-.include spice/ldo.spice
 .include bench/ldo_env.spice
 
 * EN rides on the swept supply
 ren sup en 1k
-xdut vin 0 vout vout vref ibias en ldo
 
 vctl ctl 0 {iload}
 bload vout 0 i = v(ctl) * min(1, max(v(vout), 0) / 0.3)
@@ -14,4 +12,3 @@ bload vout 0 i = v(ctl) * min(1, max(v(vout), 0) / 0.3)
 .meas dc vout_lo min v(vout)
 .meas dc vout_hi max v(vout)
 .meas dc line_span_mv param='1e3 * (vout_hi - vout_lo)'
-.end

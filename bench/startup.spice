@@ -1,16 +1,12 @@
-* ldo startup: EN rises at {iload}, then falls
+* Startup testbench body: EN rises at {iload}, then falls
 
-.include spice/ldo.spice
 .include bench/ldo_env.spice
 
 ven en_src 0 pwl(0 0 2u 0 2.1u {vdd} 40u {vdd} 40.1u 0)
 ren en_src en 1k
-xdut vin 0 vout vout vref ibias en ldo
 
 vctl ctl 0 {iload}
 bload vout 0 i = v(ctl) * min(1, max(v(vout), 0) / 0.3)
-
-.include bench/well_junction.spice
 
 .tran 5n 70u
 .meas tran vout_off_v avg v(vout) from=65u to=70u
@@ -32,4 +28,3 @@ op
 let well_off_ua = -1e6 * i(vjunction)
 print well_off_ua
 .endc
-.end

@@ -1,15 +1,11 @@
-* ldo step: load 100 uA to 20 mA and back with 1 us edges, and the well's junctions
+* Step testbench body: load 100 uA to {istep} and back with 1 us edges, and the well's junctions
 
-.include spice/ldo.spice
 .include bench/ldo_env.spice
 
 ven en_src 0 {vdd}
 ren en_src en 1k
-xdut vin 0 vout vout vref ibias en ldo
 
 .include bench/step_load.spice
-
-.include bench/well_junction.spice
 
 .tran 2n 50u
 
@@ -36,4 +32,3 @@ let clamp_diode_ua = 1e6 * i(vclamp_junction)
 let well_diode_ua = pass_diode_ua + clamp_diode_ua
 print pass_diode_ua clamp_diode_ua well_diode_ua
 .endc
-.end

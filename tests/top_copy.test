@@ -22,13 +22,13 @@ proc read_file {path} {
 
 test top_copy-1 {the stability bench's open top has the top cell's five instances} -body {
     set top [instance_lines $root/spice/ldo.spice]
-    set open [instance_lines $root/bench/stability.spice]
+    set open [instance_lines $root/bench/ldo/stability.spice]
     set open [lmap line $open { string map {" EAOB " " EAO "} $line }]
     list [llength $top] [expr {$top eq $open}]
 } -result {5 1}
 
 test top_copy-2 {the open top differs only at the driver input} -body {
-    set open [instance_lines $root/bench/stability.spice]
+    set open [instance_lines $root/bench/ldo/stability.spice]
     lsearch -all -inline $open {*EAOB*}
 } -result {{xdrv VIN VSS EAOB PG EN ENB ldo_drv}}
 
@@ -49,7 +49,7 @@ proc device_values {line} {
 
 test top_copy-4 {the junction replica has MP's length, fingers, source area and perimeter, and no drain} -body {
     set mp [device_values [lsearch -inline [split [read_file $root/xschem/ldo_pass.sch] \n] {*name=MP *}]]
-    set replica [device_values [lsearch -inline [split [read_file $root/bench/well_junction.spice] \n] {xrep *}]]
+    set replica [device_values [lsearch -inline [split [read_file $root/bench/ldo/well_junction.spice] \n] {xrep *}]]
     list [expr {[dict remove $mp ad pd] eq [dict remove $replica ad pd]}] \
         [dict get $replica ad] [dict get $replica pd] [dict get $mp nf]
 } -result {1 0 0 360}
