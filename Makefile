@@ -1,7 +1,8 @@
 # obeldo build: xschem netlists of the leaf cells, the drawn layout, testbench runs and sign-off
 
 CELLS := ldo_bias ldo_ea ldo_drv ldo_pass ldo_fb
-NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CELLS50 := ldo50_pass ldo50_drv2 ldo50_ab ldo50_ea
+NETLISTS := $(CELLS:%=build/xschem/%.spice) $(CELLS50:%=build/xschem/%.spice)
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM_HOME ?= $(if $(HOME),$(HOME),$(CURDIR)/build/home)
@@ -16,7 +17,7 @@ check-tools:
 	@for tool in xschem ngspice tclsh magic signoff; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH"; exit 1; }; done
 
-netlist: $(NETLISTS) build/ldo_leaves.spice build/ldo_full.spice
+netlist: $(NETLISTS) build/ldo_leaves.spice build/ldo_full.spice build/ldo50_leaves.spice
 
 # xschem exits 1 without a netlist when HOME has no .xschem, and runs started in
 # the same second can fail, so the leaves are netlisted one after another.
@@ -32,6 +33,13 @@ build/xschem/%.spice: xschem/%.sch | check-tools
 # are restored here.
 build/ldo_leaves.spice: $(NETLISTS)
 	@for cell in $(CELLS); do \
+	  sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$$cell.spice; \
+	done > $@.new
+	@mv $@.new $@
+
+# ldo50's own leaves, which it uses beside ldo_bias, ldo_drv and ldo_fb
+build/ldo50_leaves.spice: $(NETLISTS)
+	@for cell in $(CELLS50); do \
 	  sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$$cell.spice; \
 	done > $@.new
 	@mv $@.new $@

@@ -489,3 +489,20 @@ Fix: the replica's gate and source sit on its drain, so only the drain
 junction conducts. A stand-alone operating point at the same bias gives
 0.21 uA for the junction and 2.76 uA with the channel, and the sign-off run at
 d9ef4a4 reads 0.29 uA for both junctions of the well.
+
+
+ldo50's handover happens at no load
+-----------------------------------
+
+The first cut of ldo50 offsets PG2 from PG by 2.5 uA in R_PG2, about 0.25 V, to
+hold MP2 off below 1 mA to 2 mA. The operating points show MP2 carrying more
+than MP1 at 100 uA at every corner but ss_cold, and at no load at ff_hot. In
+weak inversion MP2, 40 times wider than MP1, carries 40 exp(-0.25 / n UT) of
+MP1's current, 0.5 times at 27 C and 1.9 times at 105 C, so a fixed offset of
+0.25 V cannot keep it off, and the offset even shrinks at ff_hot with R_PG2's
+low corner. MP2's 4 pF gate then stays in the loop at light load, and the loop
+crosses as low as ldo's.
+
+Fix, not yet made: an offset that grows with temperature (a PTAT pull-up
+current into R_PG2) of about 0.4 V at 105 C, or a width ratio near 10 with a
+larger MP1. doc/ldo50.rst keeps the figures of the first cut.
