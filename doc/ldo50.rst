@@ -249,7 +249,7 @@ a branch of ldo's, and the boost sinks are the candidate, but trimming them to
 Results
 -------
 
-Figures from `signoff run signoff/ldo50.toml` at 2f3c1d0 on the schematic with
+Figures from `signoff run signoff/ldo50.toml` at b4c5de3 on the schematic with
 the wire estimates (five corners, 30 mismatch samples at each supply). They are
 schematic figures, not sign-off figures.
 

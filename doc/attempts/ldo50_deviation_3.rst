@@ -22,8 +22,8 @@ ff_hot on the schematic).
 Figures
 -------
 
-Sign-off run of the schematic with the wire estimates (doc/ldo50.rst names the
-run):
+Sign-off run of signoff/ldo50.toml at b4c5de3, on the schematic with the wire
+estimates:
 
 =========== ============= ============= ============= =============
 Corner      Step 20 mA    Step 20 mA    Step 50 mA    Step 50 mA
