@@ -1,7 +1,7 @@
 # obeldo build: xschem netlists of the leaf cells, the drawn layout, testbench runs and sign-off
 
 CELLS := ldo_bias ldo_ea ldo_drv ldo_pass ldo_fb
-CELLS50 := ldo50_pass ldo50_drv2 ldo50_ab ldo50_ea
+CELLS50 := ldo50_pass ldo50_drv2 ldo50_ab ldo50_pair ldo50_fb
 NETLISTS := $(CELLS:%=build/xschem/%.spice) $(CELLS50:%=build/xschem/%.spice)
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -37,7 +37,7 @@ build/ldo_leaves.spice: $(NETLISTS)
 	done > $@.new
 	@mv $@.new $@
 
-# ldo50's own leaves, which it uses beside ldo_bias, ldo_drv and ldo_fb
+# ldo50's own leaves, which it uses beside ldo_bias, ldo_ea and ldo_drv
 build/ldo50_leaves.spice: $(NETLISTS)
 	@for cell in $(CELLS50); do \
 	  sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$$cell.spice; \
@@ -61,6 +61,10 @@ build/layout/ldo.gds: layout/ldo.tcl | check-tools
 
 xschem/ldo_fb.sch: xschem/ldo_fb.tcl
 	cd xschem && tclsh ldo_fb.tcl > ldo_fb.sch.new && mv ldo_fb.sch.new ldo_fb.sch
+
+# ldo50's divider: the same strings with 60 um units, about 14 uA
+xschem/ldo50_fb.sch: xschem/ldo_fb.tcl
+	cd xschem && tclsh ldo_fb.tcl 60 > ldo50_fb.sch.new && mv ldo50_fb.sch.new ldo50_fb.sch
 
 function: netlist layout
 	signoff sim signoff/ldo.toml function --corner tt

@@ -23,11 +23,11 @@ bload vout 0 i = v(ctl) * min(1, max(v(vout), 0) / 0.3)
 * smallest drain-source voltage in the amplifier: tail, pair, cascodes, output load.
 * The pair's sources sit one degeneration resistor above the tail.
 .meas dc vds_tail min v(xdut.xea.tail)
-.meas dc vds_pair min par('min(v(xdut.xea.n1) - v(xdut.xea.s1), v(xdut.xea.n2) - v(xdut.xea.s2))')
-.meas dc vds_cascode min par('min(v(xdut.xea.n3) - v(xdut.xea.n1), v(xdut.eao) - v(xdut.xea.n2))')
+.meas dc vds_pair min par('min(v(xdut.xea_n1) - v(xdut.xea.s1), v(xdut.xea_n2) - v(xdut.xea.s2))')
+.meas dc vds_cascode min par('min(v(xdut.xea.n3) - v(xdut.xea_n1), v(xdut.eao) - v(xdut.xea_n2))')
 .meas dc vsd_load min par('v(vin) - v(xdut.eao)')
 .meas dc ea_vds_min_v param='min(min(vds_tail, vds_pair), min(vds_cascode, vsd_load))'
 
 * EAO's margin over its floor with no load: Md4's drain-source voltage beyond the
 * 0.1 V (about 4 kT/q) that weak-inversion saturation needs
-.meas dc eao_margin_v find par('v(xdut.eao) - v(xdut.xea.n2) - 0.1') at=0
+.meas dc eao_margin_v find par('v(xdut.eao) - v(xdut.xea_n2) - 0.1') at=0

@@ -7,7 +7,7 @@ proc instance_lines {path} {
     set handle [open $path]
     set lines {}
     foreach line [split [read $handle] \n] {
-        if {[regexp {^x(bias|ea|drv|drv2|ab|pass|fb) } $line]} { lappend lines $line }
+        if {[regexp {^x(bias|ea|pair|drv|drv2|ab|pass|fb) } $line]} { lappend lines $line }
     }
     close $handle
     return $lines
@@ -32,21 +32,26 @@ test top_copy-2 {the open top differs only at the driver input} -body {
     lsearch -all -inline $open {*EAOB*}
 } -result {{xdrv VIN VSS EAOB PG EN ENB ldo_drv}}
 
-test top_copy-5 {ldo50's open top has its top cell's seven instances} -body {
+test top_copy-5 {ldo50's open top has its top cell's eight instances} -body {
     set top [instance_lines $root/spice/ldo50.spice]
     set open [instance_lines $root/bench/ldo50/stability.spice]
     set open [lmap line $open { string map {" EAOB " " EAO "} $line }]
     list [llength $top] [expr {$top eq $open}]
-} -result {7 1}
+} -result {8 1}
 
 test top_copy-6 {ldo50's open top differs only at the two driver inputs} -body {
     set open [instance_lines $root/bench/ldo50/stability.spice]
     lsearch -all -inline $open {*EAOB*}
-} -result {{xdrv VIN VSS EAOB PG EN ENB ldo_drv} {xdrv2 VIN VSS EAOB NB PG2 EN ldo50_drv2}}
+} -result {{xdrv VIN VSS EAOB PG EN ENB ldo_drv} {xdrv2 VIN VSS EAOB PG2 EN ldo50_drv2}}
 
 test top_copy-3 {the divider schematic is the generator's output} -body {
     set generated [exec tclsh $root/xschem/ldo_fb.tcl]
     expr {[string trimright $generated] eq [string trimright [read_file $root/xschem/ldo_fb.sch]]}
+} -result 1
+
+test top_copy-7 {ldo50's divider schematic is the generator's output with 60 um units} -body {
+    set generated [exec tclsh $root/xschem/ldo_fb.tcl 60]
+    expr {[string trimright $generated] eq [string trimright [read_file $root/xschem/ldo50_fb.sch]]}
 } -result 1
 
 

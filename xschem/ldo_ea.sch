@@ -24,6 +24,8 @@ C {devices/ipin.sym} -200 -300 0 0 {name=p5 lab=NB}
 C {devices/ipin.sym} -200 -270 0 0 {name=p6 lab=NC}
 C {devices/iopin.sym} -200 -240 0 0 {name=p7 lab=VOUT}
 C {devices/opin.sym} -200 -210 0 0 {name=p8 lab=EAO}
+C {devices/iopin.sym} -200 -180 0 0 {name=p50 lab=n1}
+C {devices/iopin.sym} -200 -150 0 0 {name=p51 lab=n2}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=Md5 L=5.6 W=14 nf=4 mult=1 ad=2.03 as=2.03 pd=15.16 ps=15.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -430 0 1 {name=p10 lab=VIN}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=p11 lab=n3}

@@ -11,7 +11,7 @@
 .subckt ldo_open VIN VSS VOUT VSNS VREF IBIAS EN EAOT EAOB
 vtie EAO EAOT 0
 xbias VIN VSS IBIAS EN VREF VREFI NB NC ENB ldo_bias
-xea VIN VSS VREFI FB NB NC VOUT EAO ldo_ea
+xea VIN VSS VREFI FB NB NC VOUT EAO xea_n1 xea_n2 ldo_ea
 xdrv VIN VSS EAOB PG EN ENB ldo_drv
 xpass VIN VSS PG VOUT EN NW ldo_pass
 xfb VSNS FB VSS ldo_fb

@@ -8,8 +8,9 @@
 
 xdut vin 0 vout vout vref ibias en ldo50
 
-* second pair and its tail at the largest load, where the copy is largest
-.meas dc vds_pair2 find par('min(v(xdut.xea.n1), v(xdut.xea.n2)) - v(xdut.xea.tail2)') at={iload_max}
-.meas dc vds_tail2 find par('v(xdut.xea.tail2) - v(xdut.xea.lim)') at={iload_max}
+* second pair and its tail over the upper half of the sweep, where the copy
+* is largest
+.meas dc vds_pair2 min par('min(v(xdut.xea_n1), v(xdut.xea_n2)) - v(xdut.xpair.tail2)') from={iload_max / 2}
+.meas dc vds_tail2 min par('v(xdut.xpair.tail2) - v(xdut.xpair.lim)') from={iload_max / 2}
 .meas dc adaptive_vds_min_v param='min(vds_pair2, vds_tail2)'
 .end

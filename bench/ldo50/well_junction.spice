@@ -4,7 +4,7 @@
 vrep_s rep_s 0 {vdd}
 vrep_b rep_s rep_bx 0
 vjunction rep_bx rep_b 0
-xrep rep_s rep_s rep_s rep_b sky130_fd_pr__pfet_01v8 L=0.18 W=4100 nf=820 ad=0 as=615 pd=0 ps=4346 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+xrep rep_s rep_s rep_s rep_b sky130_fd_pr__pfet_01v8 L=0.18 W=4500 nf=900 ad=0 as=675 pd=0 ps=4770 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 
 vclamp_b clamp_b 0 {vdd}
 vclamp_d clamp_dx clamp_b 0

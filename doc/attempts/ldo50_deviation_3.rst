@@ -1,5 +1,5 @@
-ldo50 deviation attempt 3: the kept first cut
-==============================================
+ldo50 deviation attempt 3: MP1 of 100 um, the first cut
+========================================================
 
 Rows: undershoot and overshoot of ldo50, with every margin row held.
 
@@ -40,5 +40,8 @@ Every margin at 0, 100 uA, 1, 2, 5, 20 and 50 mA held 46 deg in the
 prototype, and the sign-off run of the schematic with the wire estimates gives
 44.6 deg at ff_hot with no load. The
 deviation rows stay missed. What limits them is the handover: MP2 conducts
-at 100 uA at every corner but ss_cold (doc/ldo50.rst), so the loop at 100 uA
-is held back by MP2's gate through R_PG2, as ldo's was by its PG node.
+at 100 uA at every corner but ss_cold, so the loop at 100 uA is held back by
+MP2's gate through R_PG2, as ldo's was by its PG node. Holding MP2 off with a
+larger offset made the steps worse (855 mV at ss_hot in the prototype), because
+MP2 then has to turn on from off within the edge. This cut was replaced by
+attempt 4.
