@@ -7,7 +7,7 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM_HOME ?= $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 
-.PHONY: all netlist layout lef function test docs model-test model-params model-defaults model-line model-load model-psrr model-sweeps signoff check-tools plots crossings clean
+.PHONY: all netlist layout lef function test docs model-test model-params model-defaults model-line model-load model-psrr model-sweeps signoff check-tools plots plots-ldo50 crossings clean
 
 all: netlist layout
 
@@ -129,6 +129,10 @@ crossings: netlist layout
 plots: netlist layout
 	tclsh scripts/plots.tcl
 	tclsh scripts/layout_png.tcl
+
+# ldo50's step plots at tt and ff_hot, on the schematic
+plots-ldo50: netlist
+	tclsh scripts/plots.tcl ldo50
 
 clean:
 	rm -rf build spec

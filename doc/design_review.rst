@@ -392,8 +392,8 @@ Review of the ldo50 plan
 ------------------------
 
 The findings below changed the plan before ldo50 was built. Each row names the
-rows of signoff/ldo50.toml that cover it and their state in the first cut
-(doc/ldo50.rst has the run).
+rows of signoff/ldo50.toml that cover it and their state in the sign-off run of
+the schematic at 48cca42 (doc/ldo50.rst).
 
 .. list-table::
    :header-rows: 1
@@ -410,44 +410,48 @@ rows of signoff/ldo50.toml that cover it and their state in the first cut
        reaches 0.4 V at ss_cold and 1.65 V.
      - high
      - PG2 is driven from EAO by ldo50_drv2 (Mb3 into its own diode Mb4 and
-       R_PG2), which pulls PG2 to 0.38 V at ss_cold and 50 mA.
+       R_PG2), which pulls PG2 to 0.51 V at ss_cold and 50 mA while PG goes to
+       0.20 V.
      - vout_min at ss_cold, vout_min_50ma
-     - vout_min met (1.390 V); vout_min_50ma met at ss_cold, missed at ss_hot
-       (1.355 V), pending
+     - passed (1.3905 V and 1.385 V at ss_hot)
    * - 35
      - A pull-up on PG2 from the adaptive copy turns MP2 off too slowly after
        the falling step.
      - high
-     - PG2 is pulled up by R_PG2 and a 2.5 uA current from NB, neither of
-       which depends on the load.
+     - PG2 is pulled up by R_PG2, which does not depend on the load. MP2
+       carries at most 9 % of the load, so its turn-off is not what limits the
+       falling step; EAO's floor is (doc/attempts/ldo50_deviation_4.rst).
      - overshoot, settle_fall, overshoot_50ma, settle_fall_50ma
-     - missed, pending (3 attempts)
+     - missed, pending (4 attempts)
    * - 36
      - Across the handover the PG2 pole lies at or under the crossover.
      - high
-     - doc/ldo50.rst states the PG2 pole at 1, 2 and 5 mA (0.96, 1.7 and
-       4.1 MHz at tt), and the margin rows at those loads judge it.
+     - doc/ldo50.rst states the PG2 pole at 1, 2 and 5 mA (about 180 kHz with
+       MP2 off, so its path carries no loop gain), and the margin rows at
+       those loads judge it.
      - phase_margin_handover
-     - met (54.8 deg, ff_cold 5 mA)
+     - passed (50.9 deg, ff_cold 5 mA)
    * - 37
      - The degenerated pair's Gm1 cannot pass 1/Rs, and extra tail current
        takes the headroom at ss_cold.
      - high
-     - The copy feeds a second, undegenerated pair (ldo50_ea) with its own
+     - The copy feeds a second, undegenerated pair (ldo50_pair) with its own
        tail, limited to about 8 uA. Headroom is checked to 50 mA.
      - ea_headroom, adaptive_headroom
-     - met (0.120 V and 0.144 V); Gm1 at 20 mA is 2.8 times ldo's, under the
-       budget's 4
+     - passed (0.116 V and 0.139 V); Gm1 at 20 mA is 3.3 times the degenerated
+       pair's, under the budget's 4
    * - 38
      - Current that the copy adds to the loads raises the offset at load.
      - high
      - The added current brings its own gm in the second pair. One sigma at
        VOUT is reported at 0, 20 and 50 mA.
      - vout_sigma (reported), vout_min_mismatch, vout_max_mismatch
-     - vout_max_mismatch missed, pending
+     - one sigma falls with the load (11.3, 7.0 and 6.3 mV); the mismatch rows
+       miss at no load, as ldo's do, pending
    * - 39
      - 40 uA of ground current cannot be reached.
      - low
      - The target is the 60 uA row with every branch listed in doc/ldo50.rst.
+       ldo50's own 1.3 uA is paid by the divider (14 uA instead of 17 uA).
      - ground_current
-     - missed (69.4 uA), pending
+     - passed (58.3 uA)

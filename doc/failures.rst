@@ -503,6 +503,14 @@ MP1's current, 0.5 times at 27 C and 1.9 times at 105 C, so a fixed offset of
 low corner. MP2's 4 pF gate then stays in the loop at light load, and the loop
 crosses as low as ldo's.
 
-Fix, not yet made: an offset that grows with temperature (a PTAT pull-up
-current into R_PG2) of about 0.4 V at 105 C, or a width ratio near 10 with a
-larger MP1. doc/ldo50.rst keeps the figures of the first cut.
+Holding MP2 off with a larger offset current did keep it off, but then MP2
+had to turn on from off within the load edge, and the dip at ss_hot grew to
+855 mV in the prototype. A smaller MP1 was the cause of the trouble in the
+first place: it raised the PG pole, but with ldo_ea's Kp the cold corners then
+crossed at 5 MHz to 7 MHz at 100 uA, with 10 deg to 35 deg of margin.
+
+Fix: the second cut keeps ldo's MP as MP1 on ldo_drv, so the light-load loop
+is ldo's, and drives PG2 at 0.47 of PG's source-gate voltage through a tenth
+of Mb1 into R_PG2, so MP2 stays off at light load at every corner and only adds
+width above 30 mA. The margins hold, and the deviation stays at ldo's
+(doc/attempts/ldo50_deviation_4.rst).

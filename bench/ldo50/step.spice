@@ -8,4 +8,10 @@
 
 xdut vin 0 vout vout vref ibias en ldo50
 .include bench/ldo50/well_junction.spice
+
+* PG2 for the step plots, from the transient that the body's control block ran
+.control
+setplot tran1
+wrdata step_pg2.txt v(xdut.pg2)
+.endc
 .end

@@ -59,15 +59,16 @@ later work that answers both.
 
 ## ldo50
 
-ldo50 is the later work for loads up to 50 mA: the same ports, with the pass
-device split into MP1 and MP2 in one n-well, a second driver for MP2's gate, an
-adaptive bias and a second input pair on the copied pass current. Its first cut
-is built on the schematic only and judged by signoff/ldo50.toml, which holds the
-locked rows at 20 mA and ldo50's own rows to 50 mA. It regulates from 0 to
-50 mA at four corners (1.355 V at ss_hot and 50 mA) but misses the deviation
-rows, the ground current and the no-load margin at ff_hot, because MP2 conducts
-at light load. [doc/ldo50.rst](doc/ldo50.rst) has the design, the hand
-calculation and the figures, and signoff/pending every open row.
+ldo50 is the later work for loads up to 50 mA: the same ports, with a second
+pass segment MP2 beside ldo's pass device in one n-well, a second driver for
+MP2's gate, an adaptive bias and a second input pair on the copied pass
+current. It is built on the schematic only and judged by signoff/ldo50.toml,
+which holds the locked rows at 20 mA and ldo50's own rows to 50 mA. It
+regulates from 0 to 50 mA at every corner and meets the margins, the ground
+current and the disabled rows, but its load steps stay at ldo's figures, and
+it misses the mismatch rows at no load as ldo does.
+[doc/ldo50.rst](doc/ldo50.rst) has the design, the hand calculation and the
+figures, and signoff/pending every open row.
 
 ## Model and views for integration
 
