@@ -387,6 +387,13 @@ Review of the drawn regulator
        (doc/step_ff_hot.png).
      - reading
      - done
+   * - --
+     - ldo_ea's drawn cell had no ports n1 and n2, so the leaf could not be
+       compared with its schematic on its own.
+     - low
+     - Both buses labelled as ports 9 and 10.
+     - lvs of signoff/ldo_ea_layout.toml; fault ea_n2_unlabelled
+     - passed
 
 Review of the ldo50 plan
 ------------------------

@@ -436,12 +436,15 @@ proc draw_ldo_ea {} {
         paint_box metal1 $x [expr {$n1 - 0.16}] [strip $dev($cascode) $j] [expr {$n1 + 0.16}]
     }
 
-    # Buses on met2, and the NC gate bar of the cascodes
+    # Buses on met2 (the cascode sources n1 and n2 labelled as ports on theirs), and the NC gate bar of the cascodes
     set cc_stub [expr {($cc_x1 + $cc_x2) / 2.0 - 0.73}]
     foreach {x1 x2 y} [list [strip $tail 0] [lindex $column 2] $s1  [strip $sink 1] [expr {$cc_stub - 0.55}] $n1 \
             [strip $sink 3] [strip $sink 5] $n2  [expr {[lindex $column 4] - 0.16}] [strip $dev(pair_a_right) 1] $s1 \
             [expr {[lindex $column 3] - 0.16}] [strip $dev(pair_b) 2] $s2  0 $vrefi_end $vrefi  0 $xm $fb \
             [lindex $column 1] [lindex $column 4] $join_y] {wire metal2 $bus $x1 $y $x2 $y}
+    foreach {name x y index} [list n1 [strip $sink 1] $n1 9 n2 [strip $sink 3] $n2 10] {
+        port_label $name metal2 $x [expr {$y - $bus / 2.0}] [expr {$x + 1.0}] [expr {$y + $bus / 2.0}] $index
+    }
     lassign [gate_pad $dev(cascode_a_left) 0] x1 x2 y1 y2
     paint_box metal1 0 $y1 [lindex [gate_pad $dev(cascode_a_right) 1] 1] $y2
     paint_box metal1 0 $y1 [expr {[dict get $dev(cascode_a_left) x1] + 0.265 - 0.6}] [expr {$y1 + $bus}]

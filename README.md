@@ -117,8 +117,9 @@ The ports, their ranges and the integration notes are in the datasheet.
 | bench/ | testbench bodies shared by every top cell, and the model bench's block runs (model_*.spice) |
 | bench/ldo/ | the ldo's decks, one per testbench, which include a body and place the cell, and the ldo's well junction replica |
 | bench/ldo50/ | ldo50's decks and its well junction replica, in the same form |
+| bench/ldo_ea/ | the deck that runs the regulator on the drawn amplifier's own extraction |
 | model/ | ldo.sv, its testbenches, the parameter script params.tcl, the default tt parameters ldo_defaults.svh that it writes, the model bench bench.tcl and the bulk-assist bench bulk.tcl |
 | scripts/ | Tcl waveform measurements used by the testbenches, and the plot scripts |
-| signoff/ | sign-off configurations (ldo.toml for every row, ldo_layout.toml for DRC and LVS, ldo50.toml for ldo50 on its schematic), the locked limits, the pending list, and the crossings configuration under crossings/ |
+| signoff/ | sign-off configurations (ldo.toml for every row, ldo_layout.toml for DRC and LVS, ldo_ea_layout.toml for the amplifier ldo_ea drawn and compared on its own, ldo50.toml for ldo50 on its schematic), the locked limits, the pending list, and the crossings configuration under crossings/ |
 | tests/ | tcltest suites, test cases and planted faults |
 | doc/ | datasheet, design review, stability notes, design failures, crossings, the model and its sweeps, and the plots |
