@@ -92,13 +92,13 @@ Regulates after enable, every corner               at most 2 %     1.00 %       
 Lowest VOUT, 0 to 20 mA                            at least 1.372  1.386 V        ss_cold, 1.65 V      14 mV      extraction                       met
 Highest VOUT, 0 to 20 mA                           at most 1.428   1.413 V        ff_hot, 1.95 V       15 mV      extraction                       met
 Lowest VOUT, mismatch (90 samples)                 at least 1.372  1.364 V        tt, 1.65 V           -8 mV      extraction                       missed
-Highest VOUT, mismatch (90 samples)                at most 1.428   1.4277 V       tt, 1.95 V           0.3 mV     extraction                       met
+Highest VOUT, mismatch (90 samples)                at most 1.428   1.4277 V       tt, 1.95 V           0.3 mV     extraction                       missed: meets 1.428 V in this run only
 Ground current, no load                            at most 60 uA   58.7 uA        tt                   1.3 uA     extraction                       met
 Phase margin at 0, 100 uA and 20 mA                at least 45     46.1 deg       ss_cold, 0 A         1.1 deg    leaf schematics, wiring          met
 Peak deviation, rising step                        at most 200 mV  337 mV         ff_hot               -137 mV    extraction                       missed
 Peak deviation, falling step                       at most 200 mV  477 mV         ff_hot               -277 mV    extraction                       missed
 Settling to 1 %, rising step                       at most 3 us    2.88 us        ss_hot               0.12 us    extraction                       met
-Settling to 1 %, falling step                      at most 3 us    2.69 us        ff_hot               0.31 us    extraction                       met
+Settling to 1 %, falling step                      at most 3 us    2.69 us        ff_hot               0.31 us    extraction                       missed at ff, 1.65 V, 105 C (Unmet rows)
 Well junctions' forward current, steps, 105 C      at most 1 uA    0.29 uA        ff_hot               0.71 uA    extraction (replica junctions)   met
 EN to VOUT within 1 %, 0 and 20 mA                 at most 20 us   14.7 us        ss_cold, 20 mA       5.3 us     extraction                       met
 Highest VOUT during start-up                       at most 1.50 V  1.434 V        ff_hot, 0 A          66 mV      extraction                       met
@@ -172,23 +172,28 @@ to deviation_3.rst, each lost the margin at 100 uA.
 The lowest VOUT of the mismatch run is missed: 4 of the 90 samples lie under
 1.372 V (1.364 V at worst, tt, 1.65 V, 20 mA), because the amplifier's loads
 leave 12.6 mV (one sigma) at VOUT, twice the 6 mV that the accuracy budget
-allows. The highest sample, 1.4277 V, meets its row by 0.3 mV. The line row (a
-project row of 5 mV) is missed by the same amplifier, because Md6's
-source-drain voltage follows VIN. Four recorded attempts
+allows. The highest sample of this run, 1.4277 V, meets 1.428 V by 0.3 mV, but
+with 12.6 mV of one sigma larger runs and the other corners put samples above
+it, so the row is missed on both sides. The line row (a project row of 5 mV)
+is missed by the same amplifier, because Md6's source-drain voltage follows
+VIN. Four recorded attempts
 (doc/attempts/accuracy_1.rst to accuracy_4.rst) reached 4.8 mV of spread and
 5.7 mV of line span on the schematic, but only by giving up the phase margin
-at 1 mA and 20 mA or the settling after the falling step. Every unmet row
-stands in signoff/pending with its figure.
+at 1 mA and 20 mA or the settling after the falling step.
+
+After the falling step at ff, 1.65 V and 105 C, VOUT settles in 3.06 us,
+missing the 3 us row; signoff/pending lists it. That corner is one of the
+crossings of the corners (ss with low res and high cap, ff with the reverse,
+ff and hot at 1.65 V, ss and cold at 1.95 V), run with `make crossings` at
+commit 27688a3, outside CI. doc/crossings.rst records their misses, this one
+and three project rows at ff with high res and low cap, each with three
+recorded attempts under doc/attempts. Every unmet row stands in
+signoff/pending with its figure.
 
 What was not run
 ----------------
 
-The crossings of the corners (ss with low res and high cap, ff with the reverse,
-ff and hot at 1.65 V, ss and cold at 1.95 V) were run with `make crossings` at
-commit 27688a3, outside CI, and doc/crossings.rst records the misses there
-(three project rows at ff with high res and low cap, and the falling-step
-settling, 3.06 us, at ff, hot and 1.65 V), each with three recorded attempts
-under doc/attempts. Noise was not simulated. The mismatch run has 30 samples at tt
+Noise was not simulated. The mismatch run has 30 samples at tt
 and each of three supplies, so the share of parts outside the band (about 6 %
 at the bottom from this run's spread) is an estimate. Layout parasitics are
 capacitance only (no wire resistance).

@@ -191,8 +191,8 @@ finding 20 shows that the loop needs the wide pass device at 20 mA and ss_hot.
        attempts reached 8.7 mV but each lost margin or settling. The 6 mV
        budget is not reached.
      - vout_min_mismatch, vout_max_mismatch (30 samples at three supplies)
-     - vout_max_mismatch passed by 0.3 mV; vout_min_mismatch missed, 4 of 90
-       samples under 1.372 V (signoff/pending)
+     - missed on both sides: 4 of 90 samples under 1.372 V; the highest,
+       1.4277 V, meets 1.428 V in this run only (signoff/pending)
    * - 14
      - VOUT moves 11 mV to 16 mV over the supply range.
      - medium

@@ -342,8 +342,8 @@ ff_hot      338.9 / 336.5    505.9 / 477.0    2.29 / 2.43      3.83 / 2.69
 ff_cold     183.5 / 183.5    243.6 / 243.6    1.63 / 1.63      1.80 / 1.80
 =========== ================ ================ ================ ================
 
-The settling after the falling step is met at every corner (2.69 us at
-ff_hot). The rising-step settling at ff_hot grew by 0.14 us, because the
+The settling after the falling step is met at every sign-off corner (2.69 us
+at ff_hot). The rising-step settling at ff_hot grew by 0.14 us, because the
 standard device's leakage had also helped NW back up after the undershoot; the
 worst rising settling stays at ss_hot (2.88 us). The overshoot at ff_hot fell by
 29 mV and stays open. The start-up testbench at tt, ss_hot and ff_hot after

@@ -33,21 +33,24 @@ and netgen through signoff.
 ## Results
 
 The drawn regulator meets every row of the specification but the two peak
-deviations and the lowest mismatch sample, and misses the project's own line
-row. The figures below come from the sign-off run of the extraction at commit
-d9ef4a4 (`make signoff`). That run ends in SIGNOFF OPEN, so nothing here is
-signed off yet, and signoff/pending lists every open row with its reason.
+deviations, the mismatch row on both sides and the falling-step settling at ff,
+1.65 V, 105 C, and misses the project's own line row. The figures below come
+from the sign-off run of the extraction at commit d9ef4a4 (`make signoff`),
+but the settling at ff, 1.65 V, 105 C, which comes from the crossing run at
+commit 27688a3 (`make crossings`, doc/crossings.rst). The sign-off run ends in
+SIGNOFF OPEN, so nothing here is signed off yet, and signoff/pending lists
+every open row with its reason.
 [doc/datasheet.rst](doc/datasheet.rst) gives every row with its corner, margin
 and source, the ports, the operating conditions and the main curves.
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
 | VOUT, 0 to 20 mA, every corner | 1.372 V to 1.428 V | 1.386 V to 1.413 V | met |
-| VOUT, mismatch | 1.372 V to 1.428 V | 1.364 V to 1.4277 V | low side missed |
+| VOUT, mismatch | 1.372 V to 1.428 V | 1.364 V to 1.4277 V | missed on both sides |
 | Ground current, no load, tt | at most 60 uA | 58.7 uA | met |
 | Phase margin | at least 45 deg | 46.1 deg | met |
 | Peak deviation, rising and falling step | at most 200 mV | 337 mV and 477 mV | missed |
-| Settling after either step | at most 3 us | 2.88 us | met |
+| Settling after either step | at most 3 us | 2.88 us at the sign-off corners, 3.06 us after the falling step at ff, 1.65 V, 105 C | missed at that crossing |
 | Start-up to 1 % | at most 20 us | 14.7 us | met |
 | Line, VIN 1.65 V to 1.95 V (project row) | at most 5 mV | 13.9 mV | missed |
 | Area | reported | 31,823 um2 | |
